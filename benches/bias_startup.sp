@@ -70,6 +70,9 @@ ctn16  tn16 0 2f
 
 .save v(vdd) v(vbn) v(vpark) v(vctrl)
 
+* KLU, as this deck runs no noise analysis
+.options klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -64,7 +64,8 @@ xstop  stop
 + tp9 tn9 tp10 tn10 tp11 tn11 tp12 tn12 tp13 tn13 tp14 tn14 tp15 tn15 tp16 tn16
 + pw0 pw1 pw2 pw3 pw4 pw5 pw6 pw7 pw8 pw9 pw10 pw11 pw12 pw13 pw14 pw15
 + stop_capture stop_strobe vdd 0 sampler_array
-.include $ROOT/spice/sampler_array.spice
+* START and STOP stay low, so the arrays are their idle input stages
+.include $ROOT/spice/sampler_array_idle.spice
 
 xconv1   tp1 tn1 vbn vdd 0 converter_load
 xconv2   tp2 tn2 vbn vdd 0 converter_load
@@ -88,13 +89,16 @@ cref   clk_pfd  0 3f
 cfb    fb_pfd   0 3f
 cclk   clk_ref  0 30f
 cdum   fb_dummy 0 30f
-xdum0a 0 tp0 tn0 dq0a dqb0a vdd 0 sampler
-xdum0b 0 tp0 tn0 dq0b dqb0b vdd 0 sampler
+xdum0a tp0 tn0 vdd 0 sampler_input
+xdum0b tp0 tn0 vdd 0 sampler_input
 
 cscap  start_capture 0 2f
 csstr  start_strobe  0 2f
 cpcap  stop_capture  0 2f
 cpstr  stop_strobe   0 2f
+
+* KLU, as this deck runs no noise analysis
+.options klu
 
 .control
 * results and search state, made before the first analysis so they outlast it
@@ -494,6 +498,44 @@ end
 if lock_source < lock_worst
   let lock_worst = lock_source
 end
+* The replica's pair device copies a cell's fully switched on device, which
+* sits in triode by design, so the stack figure leaves it out.
+let stack_worst = park_tail
+if park_pair < stack_worst
+  let stack_worst = park_pair
+end
+if park_replica_tail < stack_worst
+  let stack_worst = park_replica_tail
+end
+if park_ota < stack_worst
+  let stack_worst = park_ota
+end
+if park_sink < stack_worst
+  let stack_worst = park_sink
+end
+if park_source < stack_worst
+  let stack_worst = park_source
+end
+if lock_tail < stack_worst
+  let stack_worst = lock_tail
+end
+if lock_pair < stack_worst
+  let stack_worst = lock_pair
+end
+if lock_replica_tail < stack_worst
+  let stack_worst = lock_replica_tail
+end
+if lock_ota < stack_worst
+  let stack_worst = lock_ota
+end
+if lock_sink < stack_worst
+  let stack_worst = lock_sink
+end
+if lock_source < stack_worst
+  let stack_worst = lock_source
+end
+let stack_headroom_mv = stack_worst * 1000
+echo "stack_headroom_mv = $&stack_headroom_mv"
 let headroom_park_mv = park_worst * 1000
 let headroom_lock_mv = lock_worst * 1000
 let headroom_mv = headroom_park_mv

@@ -71,7 +71,8 @@ xstop  stop
 + tp9 tn9 tp10 tn10 tp11 tn11 tp12 tn12 tp13 tn13 tp14 tn14 tp15 tn15 tp16 tn16
 + pw0 pw1 pw2 pw3 pw4 pw5 pw6 pw7 pw8 pw9 pw10 pw11 pw12 pw13 pw14 pw15
 + stop_capture stop_strobe vdd 0 sampler_array
-.include $ROOT/spice/sampler_array.spice
+* START and STOP stay low, so the arrays are their idle input stages
+.include $ROOT/spice/sampler_array_idle.spice
 
 xconv1   tp1 tn1 vbn vdd 0 converter_load
 xconv2   tp2 tn2 vbn vdd 0 converter_load
@@ -95,13 +96,16 @@ cref   clk_pfd  0 3f
 cfb    fb_pfd   0 3f
 cclk   clk_ref  0 30f
 cdum   fb_dummy 0 30f
-xdum0a 0 tp0 tn0 dq0a dqb0a vdd 0 sampler
-xdum0b 0 tp0 tn0 dq0b dqb0b vdd 0 sampler
+xdum0a tp0 tn0 vdd 0 sampler_input
+xdum0b tp0 tn0 vdd 0 sampler_input
 
 cscap  start_capture 0 2f
 csstr  start_strobe  0 2f
 cpcap  stop_capture  0 2f
 cpstr  stop_strobe   0 2f
+
+* KLU, as this deck runs no noise analysis
+.options klu
 
 .control
 * results and search state, made before the first analysis so they outlast it

@@ -17,8 +17,10 @@ rup    up_src  up 50
 vdn    dn_src  0 0
 rdn    dn_src  dn 50
 
-* V_CTRL starts near the lock level, held by C_LOOP until the park switch closes
+* V_CTRL starts at the corner's lock level, held by C_LOOP until the park
+* switch closes. The estimate is the one the headroom bench searches from.
 .ic v(vctrl)={vctrl_from}
+bguess lock_estimate 0 v = 0.58 + 0.002*(temper+40) + 1.42*({vdd}-1.62)
 
 * ---------------------------------------------------------------------------
 * park level with its load: park switch, C_LOOP and the replica's input
@@ -97,6 +99,9 @@ let vpark = v(vpark)
 let ramp_end = vpark * 0
 wrdata park_start_live.dat vpark ramp_end
 
+op
+let lock_level = v(lock_estimate)
+alterparam vctrl_from = $&lock_level
 alterparam rst_at = 40e-9
 reset
 tran 20p 440n

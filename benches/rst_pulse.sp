@@ -29,7 +29,8 @@ xdut    vdd 0 ref start stop rst rsti clk_ref
 + luatapline
 .include $ROOT/spice/luatapline.spice
 .include $ROOT/spice/delay_line.spice
-.include $ROOT/spice/sampler_array.spice
+* START and STOP stay low, so the arrays are their idle input stages
+.include $ROOT/spice/sampler_array_idle.spice
 
 * The loop starts near lock on the short side with the reset stretch released.
 * The PFD's start gate starts closed, as after a reset, so that it pairs FB
@@ -45,6 +46,9 @@ cscap   start_capture 0 2f
 csstr   start_strobe  0 2f
 cpcap   stop_capture  0 2f
 cpstr   stop_strobe   0 2f
+
+* KLU, as this deck runs no noise analysis
+.options klu
 
 .control
 * results, made before the first analysis so they outlast it

@@ -29,7 +29,8 @@ xdut    vdd 0 ref start stop rst rsti clk_ref
 + luatapline
 .include $ROOT/spice/luatapline.spice
 .include $ROOT/spice/delay_line.spice
-.include $ROOT/spice/sampler_array.spice
+* START and STOP stay low, so the arrays are their idle input stages
+.include $ROOT/spice/sampler_array_idle.spice
 
 * ---------------------------------------------------------------------------
 * logic pins
@@ -95,6 +96,9 @@ cpw15 pw15 0 2f
 * ---------------------------------------------------------------------------
 * run
 * ---------------------------------------------------------------------------
+* KLU, as this deck runs no noise analysis
+.options klu
+
 .control
 let start = 0.58 + 0.002*($temp + 40) + 1.42*(supply - 1.62)
 alterparam vctrl_start = $&start

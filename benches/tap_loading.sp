@@ -79,6 +79,9 @@ csstr  start_strobe  0 2f
 cpcap  stop_capture  0 2f
 cpstr  stop_strobe   0 2f
 
+* KLU, as this deck runs no noise analysis
+.options klu
+
 .control
 save vdd tp0 tn0 tp16 tn16 start
 tran 2p 30n

@@ -90,6 +90,9 @@ alogic  [dpw15 dpw14 dpw13 dpw12 dpw11 dpw10 dpw9 dpw8 dpw7 dpw6 dpw5 dpw4 dpw3 
 aout    [dvalid di11 di10 di9 di8 di7 di6 di5 di4 di3 di2 di1 di0]
 +       [valid i11 i10 i9 i8 i7 i6 i5 i4 i3 i2 i1 i0] bridge_out
 
+* KLU, as this deck runs no noise analysis
+.options klu
+
 .control
 save vdd rst ref start stop i(vdd) valid i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11
 + clk_ref xdut.fb_dummy xdut.tp0 xdut.tn0 xdut.tp16 xdut.tn16 xdut.vctrl

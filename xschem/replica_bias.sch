@@ -24,13 +24,13 @@ C {lab_pin.sym} 380 0 0 0 {name=l12 lab=VCTRL}
 C {lab_pin.sym} 420 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 420 0 0 0 {name=l14 lab=VDD}
 T {biased load at V_CTRL, equal to the cell} 340 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MRI L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MRI L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l15 lab=VREP}
 C {lab_pin.sym} 280 200 0 0 {name=l16 lab=VDD}
 C {lab_pin.sym} 320 230 0 0 {name=l17 lab=RTAIL}
 C {lab_pin.sym} 320 200 0 0 {name=l18 lab=VSS}
 T {pair device held on, equal to the cell} 240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MRT L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MRT L=0.5 W=36 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l19 lab=RTAIL}
 C {lab_pin.sym} 280 400 0 0 {name=l20 lab=VBNR}
 C {lab_pin.sym} 320 430 0 0 {name=l21 lab=VSS}
@@ -48,43 +48,43 @@ C {lab_pin.sym} 880 0 0 0 {name=l28 lab=VBP}
 C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 920 0 0 0 {name=l30 lab=VDD}
 T {second diode load} 840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MBI L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MBI L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l31 lab=VBP}
 C {lab_pin.sym} 780 200 0 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 820 230 0 0 {name=l33 lab=BTAIL}
 C {lab_pin.sym} 820 200 0 0 {name=l34 lab=VSS}
 T {pair device held on} 740 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MBT L=0.5 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MBT L=0.5 W=36 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l35 lab=BTAIL}
 C {lab_pin.sym} 780 400 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 820 430 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l38 lab=VSS}
 T {tail equal to the cell tail} 740 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MAT L=2 W=16 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MAT L=0.5 W=64 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -70 0 0 {name=l39 lab=ATAIL}
-C {lab_pin.sym} 1280 -100 0 0 {name=l40 lab=VSS}
+C {lab_pin.sym} 1280 -100 0 0 {name=l40 lab=ABIAS}
 C {lab_pin.sym} 1320 -130 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1320 -100 0 0 {name=l42 lab=VDD}
-T {grounded-gate source, 30 to 160 uA over corners; sets the VBN slew and keeps the replica pole well above the DLL's 10 MHz} 1240 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=MAR L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {twice MAD, so the amplifier runs at two cell currents; L=0.5 and wide for a low VSDAT, which keeps its supply rejection} 1240 -160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=MAR L=0.15 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l43 lab=AMIR}
 C {lab_pin.sym} 1180 100 0 0 {name=l44 lab=VREP}
 C {lab_pin.sym} 1220 70 0 0 {name=l45 lab=ATAIL}
-C {lab_pin.sym} 1220 100 0 0 {name=l46 lab=VDD}
-T {pair at VREP; short L for low VT, wide for weak inversion, so the tail keeps headroom at V_CTRL near 1 V} 1140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=MAC L=0.15 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 100 0 0 {name=l46 lab=ATAIL}
+T {pair at VREP in its own well; short L, wide and body tied for a low VSG, so MAT keeps its VSD at V_CTRL near 1 V} 1140 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 100 0 0 {name=MAC L=0.15 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 130 0 0 {name=l47 lab=VBN}
 C {lab_pin.sym} 1380 100 0 0 {name=l48 lab=VCTRL}
 C {lab_pin.sym} 1420 70 0 0 {name=l49 lab=ATAIL}
-C {lab_pin.sym} 1420 100 0 0 {name=l50 lab=VDD}
+C {lab_pin.sym} 1420 100 0 0 {name=l50 lab=ATAIL}
 T {pair at V_CTRL} 1340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MAM L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MAM L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l51 lab=AMIR}
 C {lab_pin.sym} 1180 300 0 0 {name=l52 lab=AMIR}
 C {lab_pin.sym} 1220 330 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l54 lab=VSS}
-T {mirror diode, long for match} 1140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MAO L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {mirror diode, long for gain; wide so its VGS sits at VBN and the systematic offset stays under 5 mV} 1140 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MAO L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 0 {name=l55 lab=VBN}
 C {lab_pin.sym} 1380 300 0 0 {name=l56 lab=AMIR}
 C {lab_pin.sym} 1420 330 0 0 {name=l57 lab=VSS}
@@ -122,3 +122,15 @@ C {lab_pin.sym} 2380 100 0 0 {name=l_MSB_2380_100 lab=SKB}
 C {lab_pin.sym} 2420 70 0 0 {name=l_MSB_2420_70 lab=VDD}
 C {lab_pin.sym} 2420 100 0 0 {name=l_MSB_2420_100 lab=VDD}
 T {start-up: charges VBN while it is below the detector threshold, off at the operating point} 2340 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MAN L=0.5 W=36 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 0 {name=l_MAN_1020_330 lab=ABIAS}
+C {lab_pin.sym} 980 -300 0 0 {name=l_MAN_980_300 lab=VBN}
+C {lab_pin.sym} 1020 -270 0 0 {name=l_MAN_1020_270 lab=VSS}
+C {lab_pin.sym} 1020 -300 0 0 {name=l_MAN_1020_300 lab=VSS}
+T {amplifier bias: one cell tail, so the current tracks VBN and not VDD} 940 -360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MAD L=0.5 W=32 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -270 0 0 {name=l_MAD_1220_270 lab=ABIAS}
+C {lab_pin.sym} 1180 -300 0 0 {name=l_MAD_1180_300 lab=ABIAS}
+C {lab_pin.sym} 1220 -330 0 0 {name=l_MAD_1220_330 lab=VDD}
+C {lab_pin.sym} 1220 -300 0 0 {name=l_MAD_1220_300 lab=VDD}
+T {mirror diode, same L as MAT} 1140 -360 0 0 0.2 0.2 {}
