@@ -4,6 +4,7 @@
 
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD    := build
 PYTHON   ?= python3
 
@@ -11,9 +12,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 RTL        := $(wildcard rtl/*.sv)
 
-.PHONY: all setup netlist rtl test tdc signoff check clean
+.PHONY: all setup netlist rtl layout layout-png test tdc signoff check clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 # Leaf schematics to SPICE subcircuits
 netlist: $(NETLISTS)
@@ -33,6 +34,20 @@ $(BUILD)/rtl/tdc_cosim.vvp: $(RTL)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s tdc_cosim $(RTL)
 
+# Drawn delay line
+layout: $(BUILD)/layout/delay_line.gds
+
+$(BUILD)/layout/delay_line.gds: layout/delay_line.tcl
+	@mkdir -p $(@D)
+	@rm -f $@ $(@D)/*.mag
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 < /dev/null
+	@test -s $@ || { echo "magic wrote no $@ (see $(@D)/magic.log)"; exit 1; }
+
+# Picture of the drawn line for the documents
+layout-png: $(BUILD)/layout/delay_line.gds
+	@mkdir -p doc/plots
+	$${PYTHON_EXE:-python3} scripts/layout_png.py $< doc/plots/delay_line_layout.png
+
 # Python packages the measurements and tests import
 setup:
 	$(PYTHON) -m pip install -q numpy pytest
@@ -49,9 +64,16 @@ tdc: setup all
 signoff: setup all
 	signoff run signoff/luatapline.toml
 
-# What CI runs: tests, the whole sign-off, then the open items
+# What CI runs: tests, the whole sign-off of every configuration, then the open items.
+# A file that another one includes is a part, not a configuration.
 check: test
-	@status=0; signoff run signoff/luatapline.toml || status=$$?; \
+	@status=0; \
+	for config in signoff/*.toml; do \
+	  others=$$(ls signoff/*.toml | grep -v -x -F "$$config"); \
+	  grep -q -F "\"$$config\"" $$others && continue; \
+	  signoff run $$config; result=$$?; \
+	  [ $$result -gt $$status ] && status=$$result; \
+	done; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:

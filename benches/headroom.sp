@@ -97,6 +97,40 @@ csstr  start_strobe  0 2f
 cpcap  stop_capture  0 2f
 cpstr  stop_strobe   0 2f
 
+* ---------------------------------------------------------------------------
+* probes of the drawn line's devices
+* ---------------------------------------------------------------------------
+* The extracted line is flat, one device a finger, so its devices are read
+* through copies: each probe is the schematic device, its terminals driven
+* from the line's own nodes by unity sources that draw nothing from them.
+
+etail1  ptail1 0 xline.xcell1_tail 0 1
+eoutp1  poutp1 0 tp1 0 1
+eoutn1  poutn1 0 tn1 0 1
+einp1   pinp1  0 tp0 0 1
+einn1   pinn1  0 tn0 0 1
+xprobe_tail1 ptail1 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inp1  poutn1 pinp1 ptail1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inn1  poutp1 pinn1 ptail1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+
+etail8  ptail8 0 xline.xcell8_tail 0 1
+eoutp8  poutp8 0 tp8 0 1
+eoutn8  poutn8 0 tn8 0 1
+einp8   pinp8  0 tp7 0 1
+einn8   pinn8  0 tn7 0 1
+xprobe_tail8 ptail8 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inp8  poutn8 pinp8 ptail8 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inn8  poutp8 pinn8 ptail8 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+
+etail16  ptail16 0 xline.xcell16_tail 0 1
+eoutp16  poutp16 0 tp16 0 1
+eoutn16  poutn16 0 tn16 0 1
+einp16   pinp16  0 tp15 0 1
+einn16   pinn16  0 tn15 0 1
+xprobe_tail16 ptail16 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inp16  poutn16 pinp16 ptail16 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inn16  poutp16 pinn16 ptail16 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+
 * KLU, as this deck runs no noise analysis
 .options klu
 
@@ -264,9 +298,9 @@ while state < 2
   end
   reset
   save v(tp0) v(tn0) v(tp7) v(tn7) v(tp15) v(tn15) v(tp16) v(tn16) v(vctrl)
-  save @m.xline.xcell1.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xline.xcell1.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xline.xcell8.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xline.xcell8.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xline.xcell16.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xline.xcell16.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe_tail1.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_tail1.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe_tail8.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_tail8.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe_tail16.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_tail16.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xbias.xmrt.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmrt.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xbias.xmbt.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmbt.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xbias.xmri.msky130_fd_pr__nfet_01v8[vds] @m.xbias.xmri.msky130_fd_pr__nfet_01v8[vdsat]
@@ -275,12 +309,12 @@ while state < 2
   save @m.xbias.xmac.msky130_fd_pr__pfet_01v8[vds] @m.xbias.xmac.msky130_fd_pr__pfet_01v8[vdsat]
   save @m.xcp.xmns.msky130_fd_pr__nfet_01v8[vds] @m.xcp.xmns.msky130_fd_pr__nfet_01v8[vdsat]
   save @m.xcp.xmps.msky130_fd_pr__pfet_01v8[vds] @m.xcp.xmps.msky130_fd_pr__pfet_01v8[vdsat]
-  save @m.xline.xcell1.xmip.msky130_fd_pr__nfet_01v8[vds] @m.xline.xcell1.xmip.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xline.xcell1.xmin.msky130_fd_pr__nfet_01v8[vds] @m.xline.xcell1.xmin.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xline.xcell8.xmip.msky130_fd_pr__nfet_01v8[vds] @m.xline.xcell8.xmip.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xline.xcell8.xmin.msky130_fd_pr__nfet_01v8[vds] @m.xline.xcell8.xmin.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xline.xcell16.xmip.msky130_fd_pr__nfet_01v8[vds] @m.xline.xcell16.xmip.msky130_fd_pr__nfet_01v8[vdsat]
-  save @m.xline.xcell16.xmin.msky130_fd_pr__nfet_01v8[vds] @m.xline.xcell16.xmin.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe_inp1.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_inp1.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe_inn1.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_inn1.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe_inp8.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_inp8.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe_inn8.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_inn8.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe_inp16.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_inp16.msky130_fd_pr__nfet_01v8[vdsat]
+  save @m.xprobe_inn16.msky130_fd_pr__nfet_01v8[vds] @m.xprobe_inn16.msky130_fd_pr__nfet_01v8[vdsat]
   if state = 0
     tran 20p $&t_stop
   else
@@ -301,17 +335,17 @@ while state < 2
   let worst_source = 1
 
   * whole cycle
-  let h = abs(@m.xline.xcell1.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell1.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+  let h = abs(@m.xprobe_tail1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_tail1.msky130_fd_pr__nfet_01v8[vdsat])
   meas tran m min h from=$&window to=$&t_stop
   if m < worst_tail
     let worst_tail = m
   end
-  let h = abs(@m.xline.xcell8.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell8.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+  let h = abs(@m.xprobe_tail8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_tail8.msky130_fd_pr__nfet_01v8[vdsat])
   meas tran m min h from=$&window to=$&t_stop
   if m < worst_tail
     let worst_tail = m
   end
-  let h = abs(@m.xline.xcell16.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell16.xmt.msky130_fd_pr__nfet_01v8[vdsat])
+  let h = abs(@m.xprobe_tail16.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_tail16.msky130_fd_pr__nfet_01v8[vdsat])
   meas tran m min h from=$&window to=$&t_stop
   if m < worst_tail
     let worst_tail = m
@@ -359,7 +393,7 @@ while state < 2
 
   * input pairs at the input crossing, rising and falling
   * A crossing that is not found leaves -1 V, so a stalled line fails the row.
-  let h = abs(@m.xline.xcell1.xmip.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell1.xmip.msky130_fd_pr__nfet_01v8[vdsat])
+  let h = abs(@m.xprobe_inp1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_inp1.msky130_fd_pr__nfet_01v8[vdsat])
   let pair_at = -1
   meas tran pair_at find h when v(tp0)=v(tn0) rise=1 from=$&window
   if pair_at < worst_pair
@@ -370,7 +404,7 @@ while state < 2
   if pair_at < worst_pair
     let worst_pair = pair_at
   end
-  let h = abs(@m.xline.xcell1.xmin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell1.xmin.msky130_fd_pr__nfet_01v8[vdsat])
+  let h = abs(@m.xprobe_inn1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_inn1.msky130_fd_pr__nfet_01v8[vdsat])
   let pair_at = -1
   meas tran pair_at find h when v(tp0)=v(tn0) rise=1 from=$&window
   if pair_at < worst_pair
@@ -381,7 +415,7 @@ while state < 2
   if pair_at < worst_pair
     let worst_pair = pair_at
   end
-  let h = abs(@m.xline.xcell8.xmip.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell8.xmip.msky130_fd_pr__nfet_01v8[vdsat])
+  let h = abs(@m.xprobe_inp8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_inp8.msky130_fd_pr__nfet_01v8[vdsat])
   let pair_at = -1
   meas tran pair_at find h when v(tp7)=v(tn7) rise=1 from=$&window
   if pair_at < worst_pair
@@ -392,7 +426,7 @@ while state < 2
   if pair_at < worst_pair
     let worst_pair = pair_at
   end
-  let h = abs(@m.xline.xcell8.xmin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell8.xmin.msky130_fd_pr__nfet_01v8[vdsat])
+  let h = abs(@m.xprobe_inn8.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_inn8.msky130_fd_pr__nfet_01v8[vdsat])
   let pair_at = -1
   meas tran pair_at find h when v(tp7)=v(tn7) rise=1 from=$&window
   if pair_at < worst_pair
@@ -403,7 +437,7 @@ while state < 2
   if pair_at < worst_pair
     let worst_pair = pair_at
   end
-  let h = abs(@m.xline.xcell16.xmip.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell16.xmip.msky130_fd_pr__nfet_01v8[vdsat])
+  let h = abs(@m.xprobe_inp16.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_inp16.msky130_fd_pr__nfet_01v8[vdsat])
   let pair_at = -1
   meas tran pair_at find h when v(tp15)=v(tn15) rise=1 from=$&window
   if pair_at < worst_pair
@@ -414,7 +448,7 @@ while state < 2
   if pair_at < worst_pair
     let worst_pair = pair_at
   end
-  let h = abs(@m.xline.xcell16.xmin.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xline.xcell16.xmin.msky130_fd_pr__nfet_01v8[vdsat])
+  let h = abs(@m.xprobe_inn16.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xprobe_inn16.msky130_fd_pr__nfet_01v8[vdsat])
   let pair_at = -1
   meas tran pair_at find h when v(tp15)=v(tn15) rise=1 from=$&window
   if pair_at < worst_pair

@@ -1,16 +1,17 @@
-* jitter.sp   line jitter at the locked bias, a .noise estimate
+* jitter.sp   cell noise and the VBN term at the locked bias
 
-* ngspice has no periodic noise analysis and its devices are silent in
-* transient, so every jitter figure here is an estimate: the .noise output of
-* one cell at its locked bias, integrated over the band, divided by the
-* crossing slew of the same cell in a transient at that bias, times 4 (the
-* time-domain noise factor of this overdrive).
+* First of the jitter bench's two decks, run by luatapline.jitter with the
+* corner's header and cells. It finds the lock level of the loaded chain, the
+* cell's own noise and impedance at the crossing point, and VBN's noise with
+* the whole line as its load. The second deck, jitter_tran.sp, runs the
+* switching chain without the line, because a line held still in the same
+* circuit would triple the cost of every transient point.
 
 * ---------------------------------------------------------------------------
-* supply, bias and reference
+* supply and bias
 * ---------------------------------------------------------------------------
 .param vctrl_set = 0.87
-.param vcm_set   = {(vdd + vctrl_set) / 2}
+.param balanced  = 0
 vdd    vdd    0  {vdd}
 vctrl  vctrl  0  {vctrl_set}
 xbias  vctrl vbn vbn vbp vdd 0 replica_bias
@@ -18,24 +19,28 @@ xbias  vctrl vbn vbn vbp vdd 0 replica_bias
 * first guess of the lock level, the same estimate as the tap loading bench
 bguess guess  0  v = 0.58 + 0.002*(temper+40) + 1.42*({vdd}-1.62)
 
-* The line is held still. It is here as VBN's load (tails, converters and
-* the replica), which sets the bandwidth of the VBN term.
+* VBN's capacitance probe and the floating probe between the cell's outputs,
+* off but for their own runs
+ivbn   0 vbn dc 0 ac 0
+iz     bp bn dc 0 ac 0
+
+* ---------------------------------------------------------------------------
+* cell chain
+* ---------------------------------------------------------------------------
+.include $ROOT/benches/jitter_chain.spice
+
+* ---------------------------------------------------------------------------
+* line and converters, held still as VBN's load
+* ---------------------------------------------------------------------------
+* delay_line comes with the cells, extracted where it is drawn
 vrefp  refp_src 0 {vdd}
 vrefn  refn_src 0 0
 rrefp  refp_src refp 50
 rrefn  refn_src refn 50
-
-* VBN's capacitance probe, off but for its own run
-ivbn   0 vbn dc 0 ac 0
-
-* ---------------------------------------------------------------------------
-* line and the converters on VBN
-* ---------------------------------------------------------------------------
 xline  refp refn
 + tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5 tp6 tn6 tp7 tn7 tp8 tn8
 + tp9 tn9 tp10 tn10 tp11 tn11 tp12 tn12 tp13 tn13 tp14 tn14 tp15 tn15 tp16 tn16
 + vbp vbn vdd 0 delay_line
-.include $ROOT/spice/delay_line.spice
 
 xconv1   tp1 tn1 vbn vdd 0 converter_load
 xconv2   tp2 tn2 vbn vdd 0 converter_load
@@ -60,37 +65,6 @@ cfb    fb_pfd   0 3f
 cclk   clk_ref  0 30f
 cdum   fb_dummy 0 30f
 
-* ---------------------------------------------------------------------------
-* cell chain: previous cell, cell, next cell
-* ---------------------------------------------------------------------------
-* Each chain tap carries a line tap's load: two samplers and a converter.
-* In .noise the inputs sit at the swing's middle, so every output rests at
-* its crossing point. In transient they swing from V_CTRL to VDD.
-vinp   inp_src 0 dc {vcm_set} ac 0.5 pulse({vctrl_set} {vdd} 0.2n 100p 100p 1.4n 3n)
-vinn   inn_src 0 dc {vcm_set} ac 0.5 180 pulse({vdd} {vctrl_set} 0.2n 100p 100p 1.4n 3n)
-rinp   inp_src inp 50
-rinn   inn_src inn 50
-
-xprev  inp inn ap an vbp vbn vdd 0 delay_cell
-xcell  ap an bp bn vbp vbn vdd 0 delay_cell
-xnext  bp bn cp cn vbp vbn vdd 0 delay_cell
-xafter cp cn dp dn vbp vbn vdd 0 delay_cell
-
-xsap1  0 ap an qa1 qba1 vdd 0 sampler
-xsap2  0 ap an qa2 qba2 vdd 0 sampler
-xcap   ap an vbn vdd 0 converter_load
-xsbp1  0 bp bn qb1 qbb1 vdd 0 sampler
-xsbp2  0 bp bn qb2 qbb2 vdd 0 sampler
-xcbp   bp bn vbn vdd 0 converter_load
-xsbc1  0 cp cn qc1 qbc1 vdd 0 sampler
-xsbc2  0 cp cn qc2 qbc2 vdd 0 sampler
-xccp   cp cn vbn vdd 0 converter_load
-xsbd1  0 dp dn qd1 qbd1 vdd 0 sampler
-xsbd2  0 dp dn qd2 qbd2 vdd 0 sampler
-xcdp   dp dn vbn vdd 0 converter_load
-
-.save v(ap) v(an) v(bp) v(bn) v(vbn) v(guess)
-
 .control
 * results, made in the first plot so that later analyses keep them
 let lo = 0
@@ -105,21 +79,24 @@ let ta1 = 0
 let ta2 = 0
 let tb1 = 0
 let tb2 = 0
-let delay = 0
-let slew = 0
 let lock = 0
 let delay_lock = 0
 let delay_up = 0
 let delay_down = 0
 let vbn_up = 0
 let vbn_down = 0
+let vbn_lock = 0
+let vbn_cap = 0
+let dspan_dvbn = 0
 let delta = 0.01
 let target = 250e-12
-let last = 0
-let cell_noise = 0
-let chain_noise = 0
-let vbn_noise = 0
-let vbn_cap = 0
+
+* The DLL bandwidth is beta f_REF / 2 pi. beta comes from the loop_gain bench,
+* which is too long to run here, so VBN's noise is integrated from the
+* lowest bandwidth of every corner (beta 0.14, below the 0.147 printed at
+* ss_hot), the end that counts the most noise.
+let beta_least = 0.14
+let dll_bandwidth = beta_least * 250e6 / (2 * pi)
 
 * ---------------------------------------------------------------------------
 * lock level: regula falsi on the loaded cell's delay, 250 ps
@@ -130,6 +107,7 @@ let vbn_cap = 0
 op
 let lo = v(guess) - 0.12
 let hi = v(guess) + 0.08
+save v(ap) v(an) v(bp) v(bn) v(vbn)
 
 alterparam vctrl_set = $&lo
 reset
@@ -160,7 +138,7 @@ if tb2 = 0
 end
 
 if error_lo > 0 | error_hi < 0
-  echo "jitter: 250 ps is not bracketed by V_CTRL $&lo to $&hi"
+  echo "Error: 250 ps is not bracketed by V_CTRL $&lo to $&hi"
   quit 1
 end
 
@@ -202,19 +180,10 @@ let lock = mid
 let delay_lock = error_mid + target
 
 * ---------------------------------------------------------------------------
-* crossing slew of the cell at the lock level
+* span against VBN, 10 mV of V_CTRL either side
 * ---------------------------------------------------------------------------
-alterparam vctrl_set = $&lock
-reset
-tran 1p 3n
-let difference = v(bp) - v(bn)
-let rate = deriv(difference)
-meas tran tb1 when v(bp)=v(bn) cross=1
-meas tran slew find rate at=$&tb1
-
-* ---------------------------------------------------------------------------
-* cell delay against VBN, 10 mV of V_CTRL either side
-* ---------------------------------------------------------------------------
+* The cells see V_CTRL only through VBN and VBP, and VBP follows VBN in the
+* replica, so a V_CTRL step moves them as noise on VBN does.
 let upper = lock + delta
 alterparam vctrl_set = $&upper
 reset
@@ -238,41 +207,57 @@ meas tran tb1 when v(bp)=v(bn) cross=1
 meas tran ta2 when v(ap)=v(an) cross=2
 meas tran tb2 when v(bp)=v(bn) cross=2
 let delay_down = (tb1 - ta1 + tb2 - ta2) / 2
+let dspan_dvbn = 16 * (delay_up - delay_down) / (vbn_up - vbn_down)
 
 * ---------------------------------------------------------------------------
-* noise at the lock level, 1 MHz to 100 GHz
+* cell's own noise and impedance at the crossing point, 1 to 10 GHz
 * ---------------------------------------------------------------------------
-* Below 1 MHz the loop takes the line's drift out. The cell's own noise is
-* its output noise less the previous cell's, carried through the cell's gain,
-* since that part is already the previous cell's own term. Each .noise run
-* leaves its spectrum in the plot before the current one, and plot numbers
-* depend on the runs before it, so the name is taken right after each run.
+* KLU breaks .noise, so the noise and AC runs keep SPARSE. The spectra of the
+* cell's seven transistors make its own output noise; luatapline.jitter
+* checks that list against the cell's netlist.
 alterparam vctrl_set = $&lock
+alterparam balanced = 1
 reset
-save all
-noise v(bp,bn) vinp dec 10 1meg 100g
+op
+let vbn_lock = v(vbn)
+noise v(bp,bn) vinp lin 91 1g 10g 1
 setplot previous
-set cell_plot = $curplot
-noise v(ap,an) vinp dec 10 1meg 100g
-setplot previous
-set previous_plot = $curplot
-noise v(vbn) vinp dec 10 1meg 100g
-setplot previous
-set vbn_plot = $curplot
-ac dec 10 1meg 100g
-let gain = (v(bp) - v(bn)) / (v(ap) - v(an))
-let own = {$cell_plot}.onoise_spectrum^2 - mag(gain)^2 * {$previous_plot}.onoise_spectrum^2
-let own_total = integ(own)
-let chain_total = integ({$cell_plot}.onoise_spectrum^2)
-let vbn_total = integ({$vbn_plot}.onoise_spectrum^2)
-let last = length(own_total) - 1
-let cell_noise = sqrt(own_total[last])
-let chain_noise = sqrt(chain_total[last])
-let vbn_noise = sqrt(vbn_total[last])
+set noise_plot = $curplot
+foreach device xmip xmin xmt
+  let {$device} = onoise.m.xcell.{$device}.msky130_fd_pr__nfet_01v8^2
+end
+foreach device xmlp1 xmlp2 xmln1 xmln2
+  let {$device} = onoise.m.xcell.{$device}.msky130_fd_pr__pfet_01v8^2
+end
+let chain = onoise_spectrum^2
 
-* VBN's capacitance to ground at 1 GHz, far above the replica loop
 alter @vinp[acmag] = 0
 alter @vinn[acmag] = 0
+alter @iz[acmag] = 1
+ac lin 91 1g 10g
+let impedance = mag(v(bp) - v(bn))^2
+set ac_plot = $curplot
+
+setplot $noise_plot
+let impedance = {$ac_plot}.impedance
+set wr_singlescale
+set wr_vecnames
+wrdata jitter_noise.dat xmip xmin xmt xmlp1 xmlp2 xmln1 xmln2 chain impedance
+
+* ---------------------------------------------------------------------------
+* VBN noise and capacitance with the line as its load
+* ---------------------------------------------------------------------------
+alter @iz[acmag] = 0
+alter @vinp[acmag] = 0.5
+noise v(vbn) vinp dec 20 1meg 100g
+setplot previous
+let vbn_density = onoise_spectrum^2
+let sensitivity = 0 * frequency + dspan_dvbn
+let band_start = 0 * frequency + dll_bandwidth
+wrdata jitter_vbn.dat vbn_density sensitivity band_start
+
+* capacitance from VBN to ground at 1 GHz, far above the replica loop
+alter @vinp[acmag] = 0
 alter @ivbn[acmag] = 1
 ac lin 1 1g 1g
 let vbn_cap = imag(1 / v(vbn)) / (2 * pi * 1e9)
@@ -280,31 +265,17 @@ let vbn_cap = imag(1 / v(vbn)) / (2 * pi * 1e9)
 * ---------------------------------------------------------------------------
 * figures
 * ---------------------------------------------------------------------------
-let dspan_dvbn = 16 * (delay_up - delay_down) / (vbn_up - vbn_down)
-let cell_jitter = 4 * cell_noise / abs(slew)
-let jitter_ps = sqrt(16) * cell_jitter * 1e12
-let vbn_jitter_ps = abs(dspan_dvbn) * vbn_noise * 1e12
-let jitter_sum_ps = jitter_ps + vbn_jitter_ps
-let cell_jitter_ps = cell_jitter * 1e12
 let vctrl_lock_v = lock
+let vbn_lock_v = vbn_lock
 let cell_delay_ps = delay_lock * 1e12
-let slew_v_per_ns = abs(slew) * 1e-9
-let cell_noise_uv = cell_noise * 1e6
-let chain_noise_uv = chain_noise * 1e6
-let vbn_noise_uv = vbn_noise * 1e6
 let dspan_dvbn_ns_per_v = abs(dspan_dvbn) * 1e9
+let dll_bandwidth_mhz = dll_bandwidth * 1e-6
 let vbn_cap_pf = vbn_cap * 1e12
 echo "vctrl_lock_v = $&vctrl_lock_v"
+echo "vbn_lock_v = $&vbn_lock_v"
 echo "cell_delay_ps = $&cell_delay_ps"
-echo "slew_v_per_ns = $&slew_v_per_ns"
-echo "cell_noise_uv = $&cell_noise_uv"
-echo "chain_noise_uv = $&chain_noise_uv"
-echo "cell_jitter_ps = $&cell_jitter_ps"
-echo "jitter_ps = $&jitter_ps"
-echo "vbn_noise_uv = $&vbn_noise_uv"
 echo "dspan_dvbn_ns_per_v = $&dspan_dvbn_ns_per_v"
-echo "vbn_jitter_ps = $&vbn_jitter_ps"
-echo "jitter_sum_ps = $&jitter_sum_ps"
+echo "dll_bandwidth_mhz = $&dll_bandwidth_mhz"
 echo "vbn_cap_pf = $&vbn_cap_pf"
 .endc
 .end

@@ -58,10 +58,3 @@ C {lab_pin.sym} 520 120 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 480 150 0 0 {name=l26 lab=VBN}
 C {lab_pin.sym} 520 180 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 520 150 0 0 {name=l28 lab=VSS}
-C {capa.sym} 900 0 0 0 {name=CWP value=2f}
-T {estimated wire load per output until the line is drawn} 840 -50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 900 -30 0 0 {name=l29 lab=OUTP}
-C {lab_pin.sym} 900 30 0 0 {name=l30 lab=VSS}
-C {capa.sym} 1000 0 0 0 {name=CWN value=2f}
-C {lab_pin.sym} 1000 -30 0 0 {name=l31 lab=OUTN}
-C {lab_pin.sym} 1000 30 0 0 {name=l32 lab=VSS}
