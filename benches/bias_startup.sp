@@ -85,7 +85,7 @@ alterparam supply_on = 1
 alterparam vbn_from = 0.7
 alterparam vctrl_from = 0.9
 reset
-tran 20p 1.6u
+tran 20p 0.4u
 let vbn = v(vbn)
 let vpark = v(vpark)
 let ramp_end = vbn * 0
@@ -99,7 +99,7 @@ alterparam vbn_from = 0
 alterparam vctrl_from = 0
 alterparam ramp = 1u
 reset
-tran 20p 1.6u
+tran 20p 1.3u
 let vbn = v(vbn)
 let vpark = v(vpark)
 let ramp_end = vbn * 0 + 1e-6
@@ -107,7 +107,7 @@ wrdata bias_startup_slow.dat vbn vpark ramp_end
 
 alterparam ramp = 10n
 reset
-tran 20p 0.6u
+tran 20p 0.4u
 let vbn = v(vbn)
 let vpark = v(vpark)
 let ramp_end = vbn * 0 + 10e-9

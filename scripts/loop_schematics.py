@@ -2,7 +2,8 @@
 # ---------------------------------------------------------------------------
 # loop_schematics.py   types out the loop blocks' xschem schematics
 # ---------------------------------------------------------------------------
-"""Write xschem/pfd.sch, charge_pump.sch, cp_buffer.sch, park_bias.sch, park_loop.sch and reset_stretch.sch.
+"""Write xschem/pfd.sch, charge_pump.sch, cp_buffer.sch, park_bias.sch, park_loop.sch, reset_stretch.sch
+and park_detect.sch.
 
 Every device is drawn with net labels on its pins, so the schematics are flat lists that read like a
 netlist. The dummy-node buffer is typed out once into charge_pump.sch and once, with its loop open,
@@ -167,15 +168,29 @@ def pfd():
 
     # flip-flops, UP on FB and DN on REF
     devices += flop("FU", "VDD", "FB", "qu", clear="rall", clear_bar="rallb")
-    devices += flop("FD", "gate", "REF", "qd", clear="rall", clear_bar="rallb")
+    devices += flop("FD", "dgate", "REF", "qd", clear="rall", clear_bar="rallb")
     devices += inverter("IUA", "qu", "upb") + inverter("IUB", "upb", "UP", wn=1.0, wp=2.0, why="drives the pump switches")
     devices += inverter("IDA", "qd", "dnb") + inverter("IDB", "dnb", "DN", wn=1.0, wp=2.0, why="drives the pump switches")
 
     # start gate, opened by UP itself
     devices += nor2("GG", "RST", "gateb", "gate") + nor2("GB", "UP", "gate", "gateb")
 
+    # fast start path
+    # The latch, set through UP, opens the gate about 0.7 ns after FB at ss_cold,
+    # too late for a REF edge 0.4 ns behind. FB with the UP master's captured 1
+    # opens DN's input two gates after FB, and the latch keeps it open once the
+    # first reset has cleared that master. GXA loads REF as GFA loads FB, so
+    # the converters stay matched.
+    devices += nand2("GFA", "FB", "FU_m3", "fastb", wn=1.0, wp=1.0,
+                     why="FB while UP's master holds a 1, fast fall")
+    devices += nand2("GFB", "fastb", "gateb", "dgate", wn=1.0, wp=2.0,
+                     why="DN's input, fast path or the latched gate; wide p for the rise")
+    devices += nand2("GXA", "REF", "FD_m3", "fastx", wn=1.0, wp=1.0,
+                     why="dummy, loads REF and DN's master as GFA loads FB and UP's")
+
     # reset path and its delay
-    devices += nand2("RA", "qu", "qd", "both_b")
+    devices += nand2("RA", "qu", "qd", "both_b", wn=1.2, wp=1.0,
+                     why="n sized to centre the reset pulse between 150 and 300 ps over corners")
     devices += nand2("RB", "rstb", "both_b", "rall", wn=2.0, wp=1.85,
                      why="drives both clears; wide to keep the reset pulse short")
     devices += inverter("RC", "rall", "rallb", wn=1.0, wp=2.0, why="drives both clear-bar inputs")
@@ -184,6 +199,7 @@ def pfd():
     notes = [
         "tristate PFD: UP from FB, DN from REF, cleared together after the reset delay",
         "DN's flip-flop samples the start gate, which only UP can open after RST, so FB edge k pairs with REF edge k+1",
+        "until the latch opens, FB itself opens DN's input while UP's master holds the 1 it will show on that FB edge",
         "gate as D input, not as a clock gate: a gated clock would make a REF edge when the gate opens",
         "flip-flop master gates force the cleared value, so a clear released while the clock is high leaves Q low",
     ]
@@ -197,8 +213,8 @@ def pfd():
 # ---------------------------------------------------------------------------
 def pump_bias():
     return [
-        nfet("MB", "pb", "VBN", "VSS", w=2, l=0.5, note="half a cell tail"),
-        pfet("MPD", "pb", "pb", "VDD", w=4, l=0.5, note="diode, one to one with MPS"),
+        nfet("MB", "pb", "VBN", "VSS", w=12, l=0.5, nf=4, note="a third of a cell tail, for beta of 0.18 to 0.4"),
+        pfet("MPD", "pb", "pb", "VDD", w=16, l=0.5, nf=4, note="diode, one to one with MPS; wide so MB keeps its VDS at park, ss_cold"),
     ]
 
 
@@ -206,9 +222,9 @@ def dummy_buffer(inp, inn, out):
     # The tail has its own diode at half MPD's current density, and the pair is
     # short and wide, so both stay saturated with V_CTRL near 0.4 V at ss_cold.
     return [
-        nfet("MBT", "bd", "VBN", "VSS", w=2, l=0.5, note="one pump current"),
-        pfet("MTD", "bd", "bd", "VDD", w=8, l=0.5, nf=2, note="diode, half MAT"),
-        pfet("MAT", "bt", "bd", "VDD", w=16, l=0.5, nf=4, note="twice the pump current"),
+        nfet("MBT", "bd", "VBN", "VSS", w=12, l=0.5, nf=4, note="one pump current"),
+        pfet("MTD", "bd", "bd", "VDD", w=32, l=0.5, nf=8, note="diode, half MAT, wide for a low VSDAT in MAT"),
+        pfet("MAT", "bt", "bd", "VDD", w=64, l=0.5, nf=16, note="twice the pump current"),
         pfet("MAA", "ba", inp, "bt", b="bt", w=16, l=0.15, nf=4, note="pair in its own well, for headroom"),
         pfet("MAB", out, inn, "bt", b="bt", w=16, l=0.15, nf=4, note="matches MAA"),
         nfet("MNA", "ba", "ba", "VSS", w=1, l=1, note="mirror load, long for gain"),
@@ -229,12 +245,12 @@ def charge_pump():
     # currents from VBN
     devices += pump_bias()
     devices += [
-        pfet("MPS", "ps", "pb", "VDD", w=4, l=0.5, note="UP source"),
-        nfet("MNS", "ns", "VBN", "VSS", w=2, l=0.5, note="DN sink"),
-        pfet("MUP", "VCTRL", "upib", "ps", w=1, note="switch, small for little injected charge"),
-        pfet("MUX", "vdum", "upi", "ps", w=1, note="matches MUP"),
-        nfet("MDN", "VCTRL", "dni", "ns", w=0.5, note="switch, half MUP for equal on-resistance"),
-        nfet("MDX", "vdum", "dnib", "ns", w=0.5, note="matches MDN"),
+        pfet("MPS", "ps", "pb", "VDD", w=16, l=0.5, nf=4, note="UP source"),
+        nfet("MNS", "ns", "VBN", "VSS", w=12, l=0.5, nf=4, note="DN sink, equal to MB, sized with the tail for headroom at park"),
+        pfet("MUP", "VCTRL", "upib", "ps", w=4, nf=2, note="switch; at W=1 it held ps 0.9 V above V_CTRL and pushed MPS into triode at ss_cold"),
+        pfet("MUX", "vdum", "upi", "ps", w=4, nf=2, note="matches MUP"),
+        nfet("MDN", "VCTRL", "dni", "ns", w=2, note="switch, half MUP for equal on-resistance"),
+        nfet("MDX", "vdum", "dnib", "ns", w=2, note="matches MDN"),
     ]
 
     # dummy node held at V_CTRL
@@ -243,8 +259,8 @@ def charge_pump():
     # loop capacitor and park switch
     devices += [
         mim("CLOOP", "VCTRL", "VDD", w=31.5, l=31.5, note="C_LOOP, 2 pF to VDD"),
-        nfet("MPKN", "VCTRL", "RST", "VPARK", w=1, note="park switch, n half"),
-        pfet("MPKP", "VCTRL", "rstb", "VPARK", w=2, note="park switch, p twice n"),
+        nfet("MPKN", "VCTRL", "RST", "VPARK", w=4, nf=2, note="park switch, n half; settles C_LOOP within 30 ns of the supply at ss_hot"),
+        pfet("MPKP", "VCTRL", "rstb", "VPARK", w=8, nf=2, note="park switch, p twice n"),
         wire("CWCTRL", "VCTRL", "5f"),
     ]
     notes = [
@@ -268,6 +284,9 @@ def cp_buffer():
 # ---------------------------------------------------------------------------
 # park bias
 # ---------------------------------------------------------------------------
+CSC_SIDE = 12.4
+
+
 def park_devices(gate="g", output="g", sense="y"):
     """Devices of park_bias. The stability copy gives the gates of M1 and M2 a net of their own."""
     devices = inverter("IRST", "RST", "rstb")
@@ -277,18 +296,26 @@ def park_devices(gate="g", output="g", sense="y"):
     devices += [
         pfet("MLD1", "VPARK", "VPARK", "VDD", w=4, l=0.15, nf=2, note="load diode, as in the cell"),
         pfet("MLD2", "VPARK", "VPARK", "VDD", w=4, l=0.15, nf=2, note="load bias half"),
-        nfet("M1", "VPARK", g, "VSS", w=4, l=0.5, nf=2, note="I_PARK"),
+        nfet("M1", "VPARK", g, "VSS", w=36, l=0.5, nf=12, note="I_PARK; a cell tail, so g stays within the amplifier's swing at ss_cold"),
         mim("CPK", "VPARK", "VDD", w=22, l=22, note="VPARK to VDD, as C_LOOP"),
     ]
 
+    # switch clock, running only while RST is high
+    # The switches are wide enough to settle C_SC within half a period at
+    # ss_cold, so they get a gated clock of their own and load REF only with
+    # these two gates while the loop is locked.
+    devices += nor2("GCK", "REFB", "rstb", "ck", wn=2, wp=8, why="ck = REF and RST, drives MSV and TSY's nfet")
+    devices += nand2("GCB", "REF", "RST", "ckb", wn=4, wp=4, why="ckb, the complement of ck, edge for edge")
+
     # switched capacitor from VDD to the sense node
     devices += [
-        mim("CSC", "x", "VDD", w=16, l=16, note="C_SC, sets the park delay"),
-        pfet("MSV", "x", "REF", "VDD", w=2, note="resets C_SC to VDD within half a period"),
+        mim("CSC", "x", "VDD", w=CSC_SIDE, l=CSC_SIDE, note="C_SC, sets the park delay"),
+        pfet("MSV", "x", "ck", "VDD", w=8, nf=2, note="resets C_SC to VDD, settled to 0.1 % in half a period at ss_cold"),
     ]
-    devices += passgate("TSY", "x", y, "REF", "REFB", wn=2, wp=4, why="moves C_SC's charge within half a period")
+    devices += passgate("TSY", "x", y, "ck", "ckb", wn=16, wp=16,
+                        why="moves C_SC's charge to y, settled in half a period at ss_cold")
     devices += [
-        nfet("M2", y, g, "VSS", w=4, l=0.5, nf=2, note="copy of M1"),
+        nfet("M2", y, g, "VSS", w=36, l=0.5, nf=12, note="copy of M1"),
         mim("CY", y, "VSS", w=20, l=20, note="smooths the switched charge on y"),
         mim("CC", y, g, w=20, l=20, note="Miller capacitor around M2"),
     ]
@@ -339,13 +366,16 @@ COUNT_BITS = 6
 def reset_stretch():
     devices = inverter("IRST", "RST", "rstb")
 
-    # REF cycles since RSTI rose
+    # count enabled once RSTI is high and the line is parked
+    devices += nand2("GC", "rq", "PARKED", "countb") + inverter("ICN", "countb", "count")
+
+    # REF cycles since the line parked
     clock = "REF"
     for k in range(COUNT_BITS):
-        devices += flop(f"C{k}", f"cb{k}", clock, f"c{k}", clear="rqb", clear_bar="RSTI")
+        devices += flop(f"C{k}", f"cb{k}", clock, f"c{k}", clear="countb", clear_bar="count")
         devices += inverter(f"IC{k}", f"c{k}", f"cb{k}")
         clock = f"cb{k}"
-    devices += flop("FDN", "VDD", f"c{COUNT_BITS - 1}", "done", clear="rqb", clear_bar="RSTI")
+    devices += flop("FDN", "VDD", f"c{COUNT_BITS - 1}", "done", clear="countb", clear_bar="count")
 
     # release on REF, two stages
     # The count is cleared while RSTI is low, so done falls again after the
@@ -358,12 +388,64 @@ def reset_stretch():
     devices += inverter("IQA", "rq", "rqb") + inverter("IQB", "rqb", "RSTI", wn=1.0, wp=2.0, why="drives RSTI across the IP")
     devices += [wire("CWRSTI", "RSTI", "5f")]
     notes = [
-        f"RSTI rises with RST and falls on REF once RST is low and {2 ** (COUNT_BITS - 1)} REF cycles have passed since it rose",
+        f"RSTI rises with RST and falls on REF once RST is low and {2 ** (COUNT_BITS - 1)} REF cycles have passed since PARKED rose",
         "two REF flip-flops after the gate, since RST is asynchronous to REF",
     ]
-    ports = [("RST", "in"), ("REF", "in"), ("RSTI", "out"), ("VDD", "inout"), ("VSS", "inout")]
+    ports = [("RST", "in"), ("REF", "in"), ("PARKED", "in"), ("RSTI", "out"), ("VDD", "inout"),
+             ("VSS", "inout")]
     return schematic("reset_stretch", "reset held for the park level to settle", ports, devices,
                      notes)
+
+
+# ---------------------------------------------------------------------------
+# park detector
+# ---------------------------------------------------------------------------
+PARK_UNITS = 7
+
+
+def park_detect():
+    devices = inverter("IRST", "RST", "rstb")
+
+    # V_CTRL against VPARK
+    # The switch from VPARK carries C_LOOP's current, so V_CTRL trails VPARK
+    # until the park level has nearly settled. MA and MB are load copies at
+    # V_CTRL and VPARK in unit fingers, ten against seven, so MA wins once
+    # V_CTRL is within about 30 mV of VPARK (8 to 46 mV over the corners at
+    # each one's park level). Every node here reads "not parked" at 0 V,
+    # since at power-up they start there and the copies stay off while
+    # VPARK and V_CTRL ride near VDD. VPARK carries about 50 mV of ripple
+    # from C_SC, which would trip the comparator on its peaks without CSN.
+    devices += [pfet(f"MB{k}", "nb", "VPARK", "VDD", w=1, l=0.15, note="load copy at VPARK, unit finger")
+                for k in range(PARK_UNITS)]
+    devices += [pfet(f"MA{k}", "sense", "VCTRL", "VDD", w=1, l=0.15, note="load copy at V_CTRL, three units more")
+                for k in range(PARK_UNITS + 3)]
+    devices += [
+        nfet("MNA", "nb", "nb", "VSS", w=10, l=1, nf=20, note="mirror, 20 like fingers"),
+        nfet("MNB", "sense", "nb", "VSS", w=10, l=1, nf=20, note="matches MNA"),
+        nfet("MPD", "sense", "VDD", "VSS", w=0.42, l=16, note="least current, far above both copies' leakage"),
+        mim("CSN", "sense", "VSS", w=10, l=10, note="averages VPARK's switched-capacitor ripple over a REF period"),
+    ]
+
+    # line biased, VBN above an nfet threshold
+    devices += [
+        nfet("MV", "vd", "VBN", "VSS", w=6, l=0.5, nf=2, note="tail copy, on once VBN is alive"),
+        pfet("MVD", "vd", "vd", "VDD", w=1, l=0.5, note="diode"),
+        pfet("MVO", "alive", "vd", "VDD", w=4, l=0.5, nf=4, note="four times MV's current"),
+        nfet("MVL", "alive", "VDD", "VSS", w=0.42, l=8, note="least current, far above MV's leakage"),
+    ]
+    devices += nand2("GS", "sense", "alive", "seenb") + inverter("IS", "seenb", "seen")
+
+    # latch, cleared by RST unless parked
+    devices += nor2("GR", "rstb", "seen", "clear")
+    devices += nor2("GQ", "clear", "parkedb", "PARKED") + nor2("GQB", "seen", "PARKED", "parkedb")
+    devices += [wire("CWPK", "PARKED")]
+    notes = [
+        "PARKED rises once V_CTRL has come within about 30 mV of VPARK with the line biased, and holds until RST rises",
+        "while RST is high the latch follows the comparator",
+    ]
+    ports = [("VCTRL", "in"), ("VPARK", "in"), ("VBN", "in"), ("RST", "in"), ("PARKED", "out"),
+             ("VDD", "inout"), ("VSS", "inout")]
+    return schematic("park_detect", "latched park detector", ports, devices, notes)
 
 
 def park_loop():
@@ -384,6 +466,7 @@ BLOCKS = {
     "park_bias": park_bias,
     "park_loop": park_loop,
     "reset_stretch": reset_stretch,
+    "park_detect": park_detect,
 }
 
 if __name__ == "__main__":

@@ -16,7 +16,12 @@
 * reference and reset
 * ---------------------------------------------------------------------------
 xin     REF refp refn VDD VSS input_buffer
-xstretch RST refp RSTI VDD VSS reset_stretch
+xstretch RST refp parked RSTI VDD VSS reset_stretch
+
+* RSTI is held until the line's tail current has reached the park current,
+* since at power-up V_CTRL rides up with VDD on C_LOOP and the line starts
+* slower than one period.
+xdetect vctrl vpark vbn RST parked VDD VSS park_detect
 
 * ---------------------------------------------------------------------------
 * loop

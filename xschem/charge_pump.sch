@@ -112,67 +112,67 @@ C {lab_pin.sym} 1280 420 0 0 {name=l_IDIN_1280_420 lab=dni}
 C {lab_pin.sym} 1320 450 0 0 {name=l_IDIN_1320_450 lab=VSS}
 C {lab_pin.sym} 1320 420 0 0 {name=l_IDIN_1320_420 lab=VSS}
 T {minimum logic, p twice n for even edges} 1240 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 420 0 0 {name=MB L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 420 0 0 {name=MB L=0.5 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 390 0 0 {name=l_MB_1520_390 lab=pb}
 C {lab_pin.sym} 1480 420 0 0 {name=l_MB_1480_420 lab=VBN}
 C {lab_pin.sym} 1520 450 0 0 {name=l_MB_1520_450 lab=VSS}
 C {lab_pin.sym} 1520 420 0 0 {name=l_MB_1520_420 lab=VSS}
-T {half a cell tail} 1440 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 420 0 0 {name=MPD L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {a third of a cell tail, for beta of 0.18 to 0.4} 1440 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 420 0 0 {name=MPD L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1720 390 0 0 {name=l_MPD_1720_390 lab=VDD}
 C {lab_pin.sym} 1680 420 0 0 {name=l_MPD_1680_420 lab=pb}
 C {lab_pin.sym} 1720 450 0 0 {name=l_MPD_1720_450 lab=pb}
 C {lab_pin.sym} 1720 420 0 0 {name=l_MPD_1720_420 lab=VDD}
-T {diode, one to one with MPS} 1640 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 420 0 0 {name=MPS L=0.5 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode, one to one with MPS; wide so MB keeps its VDS at park, ss_cold} 1640 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 420 0 0 {name=MPS L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 390 0 0 {name=l_MPS_1920_390 lab=VDD}
 C {lab_pin.sym} 1880 420 0 0 {name=l_MPS_1880_420 lab=pb}
 C {lab_pin.sym} 1920 450 0 0 {name=l_MPS_1920_450 lab=ps}
 C {lab_pin.sym} 1920 420 0 0 {name=l_MPS_1920_420 lab=VDD}
 T {UP source} 1840 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 420 0 0 {name=MNS L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 420 0 0 {name=MNS L=0.5 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 390 0 0 {name=l_MNS_2120_390 lab=ns}
 C {lab_pin.sym} 2080 420 0 0 {name=l_MNS_2080_420 lab=VBN}
 C {lab_pin.sym} 2120 450 0 0 {name=l_MNS_2120_450 lab=VSS}
 C {lab_pin.sym} 2120 420 0 0 {name=l_MNS_2120_420 lab=VSS}
-T {DN sink} 2040 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 740 0 0 {name=MUP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {DN sink, equal to MB, sized with the tail for headroom at park} 2040 360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 740 0 0 {name=MUP L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 710 0 0 {name=l_MUP_320_710 lab=ps}
 C {lab_pin.sym} 280 740 0 0 {name=l_MUP_280_740 lab=upib}
 C {lab_pin.sym} 320 770 0 0 {name=l_MUP_320_770 lab=VCTRL}
 C {lab_pin.sym} 320 740 0 0 {name=l_MUP_320_740 lab=VDD}
-T {switch, small for little injected charge} 240 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 740 0 0 {name=MUX L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switch; at W=1 it held ps 0.9 V above V_CTRL and pushed MPS into triode at ss_cold} 240 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 740 0 0 {name=MUX L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 710 0 0 {name=l_MUX_520_710 lab=ps}
 C {lab_pin.sym} 480 740 0 0 {name=l_MUX_480_740 lab=upi}
 C {lab_pin.sym} 520 770 0 0 {name=l_MUX_520_770 lab=vdum}
 C {lab_pin.sym} 520 740 0 0 {name=l_MUX_520_740 lab=VDD}
 T {matches MUP} 440 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 740 0 0 {name=MDN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 740 0 0 {name=MDN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 710 0 0 {name=l_MDN_720_710 lab=VCTRL}
 C {lab_pin.sym} 680 740 0 0 {name=l_MDN_680_740 lab=dni}
 C {lab_pin.sym} 720 770 0 0 {name=l_MDN_720_770 lab=ns}
 C {lab_pin.sym} 720 740 0 0 {name=l_MDN_720_740 lab=VSS}
 T {switch, half MUP for equal on-resistance} 640 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 740 0 0 {name=MDX L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 740 0 0 {name=MDX L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 710 0 0 {name=l_MDX_920_710 lab=vdum}
 C {lab_pin.sym} 880 740 0 0 {name=l_MDX_880_740 lab=dnib}
 C {lab_pin.sym} 920 770 0 0 {name=l_MDX_920_770 lab=ns}
 C {lab_pin.sym} 920 740 0 0 {name=l_MDX_920_740 lab=VSS}
 T {matches MDN} 840 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 740 0 0 {name=MBT L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 740 0 0 {name=MBT L=0.5 W=12 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 710 0 0 {name=l_MBT_1120_710 lab=bd}
 C {lab_pin.sym} 1080 740 0 0 {name=l_MBT_1080_740 lab=VBN}
 C {lab_pin.sym} 1120 770 0 0 {name=l_MBT_1120_770 lab=VSS}
 C {lab_pin.sym} 1120 740 0 0 {name=l_MBT_1120_740 lab=VSS}
 T {one pump current} 1040 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 740 0 0 {name=MTD L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 740 0 0 {name=MTD L=0.5 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 710 0 0 {name=l_MTD_1320_710 lab=VDD}
 C {lab_pin.sym} 1280 740 0 0 {name=l_MTD_1280_740 lab=bd}
 C {lab_pin.sym} 1320 770 0 0 {name=l_MTD_1320_770 lab=bd}
 C {lab_pin.sym} 1320 740 0 0 {name=l_MTD_1320_740 lab=VDD}
-T {diode, half MAT} 1240 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 740 0 0 {name=MAT L=0.5 W=16 nf=4 mult=1 model=pfet_01v8 spiceprefix=X}
+T {diode, half MAT, wide for a low VSDAT in MAT} 1240 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 740 0 0 {name=MAT L=0.5 W=64 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 710 0 0 {name=l_MAT_1520_710 lab=VDD}
 C {lab_pin.sym} 1480 740 0 0 {name=l_MAT_1480_740 lab=bd}
 C {lab_pin.sym} 1520 770 0 0 {name=l_MAT_1520_770 lab=bt}
@@ -213,13 +213,13 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1060 0 0 {name=CLOOP model=cap_mim_m3_1 W=
 C {lab_pin.sym} 900 1030 0 0 {name=l_CLOOP_900_1030 lab=VCTRL}
 C {lab_pin.sym} 900 1090 0 0 {name=l_CLOOP_900_1090 lab=VDD}
 T {C_LOOP, 2 pF to VDD} 840 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1060 0 0 {name=MPKN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1060 0 0 {name=MPKN L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 1030 0 0 {name=l_MPKN_1120_1030 lab=VCTRL}
 C {lab_pin.sym} 1080 1060 0 0 {name=l_MPKN_1080_1060 lab=RST}
 C {lab_pin.sym} 1120 1090 0 0 {name=l_MPKN_1120_1090 lab=VPARK}
 C {lab_pin.sym} 1120 1060 0 0 {name=l_MPKN_1120_1060 lab=VSS}
-T {park switch, n half} 1040 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1060 0 0 {name=MPKP L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {park switch, n half; settles C_LOOP within 30 ns of the supply at ss_hot} 1040 1000 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1060 0 0 {name=MPKP L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1030 0 0 {name=l_MPKP_1320_1030 lab=VPARK}
 C {lab_pin.sym} 1280 1060 0 0 {name=l_MPKP_1280_1060 lab=rstb}
 C {lab_pin.sym} 1320 1090 0 0 {name=l_MPKP_1320_1090 lab=VCTRL}

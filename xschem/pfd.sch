@@ -7,8 +7,9 @@ E {}
 T {pfd.sch  tristate PFD with start gating} 0 -520 0 0 0.4 0.4 {}
 T {tristate PFD: UP from FB, DN from REF, cleared together after the reset delay} 0 -480 0 0 0.25 0.25 {}
 T {DN's flip-flop samples the start gate, which only UP can open after RST, so FB edge k pairs with REF edge k+1} 0 -455 0 0 0.25 0.25 {}
-T {gate as D input, not as a clock gate: a gated clock would make a REF edge when the gate opens} 0 -430 0 0 0.25 0.25 {}
-T {flip-flop master gates force the cleared value, so a clear released while the clock is high leaves Q low} 0 -405 0 0 0.25 0.25 {}
+T {until the latch opens, FB itself opens DN's input while UP's master holds the 1 it will show on that FB edge} 0 -430 0 0 0.25 0.25 {}
+T {gate as D input, not as a clock gate: a gated clock would make a REF edge when the gate opens} 0 -405 0 0 0.25 0.25 {}
+T {flip-flop master gates force the cleared value, so a clear released while the clock is high leaves Q low} 0 -380 0 0 0.25 0.25 {}
 C {ipin.sym} 40 -300 0 0 {name=p1 lab=REF}
 C {ipin.sym} 40 -270 0 0 {name=p2 lab=FB}
 C {ipin.sym} 40 -240 0 0 {name=p3 lab=RST}
@@ -211,11 +212,11 @@ T {minimum logic, p twice n for even edges} 440 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 1060 0 0 {name=FDT1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1030 0 0 {name=l_FDT1N_720_1030 lab=FD_m1}
 C {lab_pin.sym} 680 1060 0 0 {name=l_FDT1N_680_1060 lab=FD_ckb}
-C {lab_pin.sym} 720 1090 0 0 {name=l_FDT1N_720_1090 lab=gate}
+C {lab_pin.sym} 720 1090 0 0 {name=l_FDT1N_720_1090 lab=dgate}
 C {lab_pin.sym} 720 1060 0 0 {name=l_FDT1N_720_1060 lab=VSS}
 T {p twice n for even on-resistance} 640 1000 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 1060 0 0 {name=FDT1P L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1030 0 0 {name=l_FDT1P_920_1030 lab=gate}
+C {lab_pin.sym} 920 1030 0 0 {name=l_FDT1P_920_1030 lab=dgate}
 C {lab_pin.sym} 880 1060 0 0 {name=l_FDT1P_880_1060 lab=FD_ck}
 C {lab_pin.sym} 920 1090 0 0 {name=l_FDT1P_920_1090 lab=FD_m1}
 C {lab_pin.sym} 920 1060 0 0 {name=l_FDT1P_920_1060 lab=VDD}
@@ -436,69 +437,141 @@ C {lab_pin.sym} 2080 2020 0 0 {name=l_GBNB_2080_2020 lab=gate}
 C {lab_pin.sym} 2120 2050 0 0 {name=l_GBNB_2120_2050 lab=VSS}
 C {lab_pin.sym} 2120 2020 0 0 {name=l_GBNB_2120_2020 lab=VSS}
 T {logic, series pfets four times the nfet} 2040 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 2340 0 0 {name=RAPA L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 2310 0 0 {name=l_RAPA_320_2310 lab=VDD}
-C {lab_pin.sym} 280 2340 0 0 {name=l_RAPA_280_2340 lab=qu}
-C {lab_pin.sym} 320 2370 0 0 {name=l_RAPA_320_2370 lab=both_b}
-C {lab_pin.sym} 320 2340 0 0 {name=l_RAPA_320_2340 lab=VDD}
-T {logic, series nfets doubled to match one pfet} 240 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 2340 0 0 {name=RAPB L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 520 2310 0 0 {name=l_RAPB_520_2310 lab=VDD}
-C {lab_pin.sym} 480 2340 0 0 {name=l_RAPB_480_2340 lab=qd}
-C {lab_pin.sym} 520 2370 0 0 {name=l_RAPB_520_2370 lab=both_b}
-C {lab_pin.sym} 520 2340 0 0 {name=l_RAPB_520_2340 lab=VDD}
-T {logic, series nfets doubled to match one pfet} 440 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 2340 0 0 {name=RANA L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 720 2310 0 0 {name=l_RANA_720_2310 lab=both_b}
-C {lab_pin.sym} 680 2340 0 0 {name=l_RANA_680_2340 lab=qu}
-C {lab_pin.sym} 720 2370 0 0 {name=l_RANA_720_2370 lab=RA_x}
-C {lab_pin.sym} 720 2340 0 0 {name=l_RANA_720_2340 lab=VSS}
-T {logic, series nfets doubled to match one pfet} 640 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 2340 0 0 {name=RANB L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 2310 0 0 {name=l_RANB_920_2310 lab=RA_x}
-C {lab_pin.sym} 880 2340 0 0 {name=l_RANB_880_2340 lab=qd}
-C {lab_pin.sym} 920 2370 0 0 {name=l_RANB_920_2370 lab=VSS}
-C {lab_pin.sym} 920 2340 0 0 {name=l_RANB_920_2340 lab=VSS}
-T {logic, series nfets doubled to match one pfet} 840 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 2340 0 0 {name=RBPA L=0.15 W=1.85 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 2310 0 0 {name=l_RBPA_1120_2310 lab=VDD}
-C {lab_pin.sym} 1080 2340 0 0 {name=l_RBPA_1080_2340 lab=rstb}
-C {lab_pin.sym} 1120 2370 0 0 {name=l_RBPA_1120_2370 lab=rall}
-C {lab_pin.sym} 1120 2340 0 0 {name=l_RBPA_1120_2340 lab=VDD}
-T {drives both clears; wide to keep the reset pulse short} 1040 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 2340 0 0 {name=RBPB L=0.15 W=1.85 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1320 2310 0 0 {name=l_RBPB_1320_2310 lab=VDD}
-C {lab_pin.sym} 1280 2340 0 0 {name=l_RBPB_1280_2340 lab=both_b}
-C {lab_pin.sym} 1320 2370 0 0 {name=l_RBPB_1320_2370 lab=rall}
-C {lab_pin.sym} 1320 2340 0 0 {name=l_RBPB_1320_2340 lab=VDD}
-T {drives both clears; wide to keep the reset pulse short} 1240 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 2340 0 0 {name=RBNA L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 2310 0 0 {name=l_RBNA_1520_2310 lab=rall}
-C {lab_pin.sym} 1480 2340 0 0 {name=l_RBNA_1480_2340 lab=rstb}
-C {lab_pin.sym} 1520 2370 0 0 {name=l_RBNA_1520_2370 lab=RB_x}
-C {lab_pin.sym} 1520 2340 0 0 {name=l_RBNA_1520_2340 lab=VSS}
-T {drives both clears; wide to keep the reset pulse short} 1440 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 2340 0 0 {name=RBNB L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1720 2310 0 0 {name=l_RBNB_1720_2310 lab=RB_x}
-C {lab_pin.sym} 1680 2340 0 0 {name=l_RBNB_1680_2340 lab=both_b}
-C {lab_pin.sym} 1720 2370 0 0 {name=l_RBNB_1720_2370 lab=VSS}
-C {lab_pin.sym} 1720 2340 0 0 {name=l_RBNB_1720_2340 lab=VSS}
-T {drives both clears; wide to keep the reset pulse short} 1640 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 2340 0 0 {name=RCP L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1920 2310 0 0 {name=l_RCP_1920_2310 lab=VDD}
-C {lab_pin.sym} 1880 2340 0 0 {name=l_RCP_1880_2340 lab=rall}
-C {lab_pin.sym} 1920 2370 0 0 {name=l_RCP_1920_2370 lab=rallb}
-C {lab_pin.sym} 1920 2340 0 0 {name=l_RCP_1920_2340 lab=VDD}
-T {drives both clear-bar inputs} 1840 2280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 2340 0 0 {name=RCN L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 2310 0 0 {name=l_RCN_2120_2310 lab=rallb}
-C {lab_pin.sym} 2080 2340 0 0 {name=l_RCN_2080_2340 lab=rall}
-C {lab_pin.sym} 2120 2370 0 0 {name=l_RCN_2120_2370 lab=VSS}
-C {lab_pin.sym} 2120 2340 0 0 {name=l_RCN_2120_2340 lab=VSS}
-T {drives both clear-bar inputs} 2040 2280 0 0 0.2 0.2 {}
-C {capa.sym} 300 2660 0 0 {name=CWUP value=2f}
-C {lab_pin.sym} 300 2630 0 0 {name=l_CWUP_300_2630 lab=UP}
-C {lab_pin.sym} 300 2690 0 0 {name=l_CWUP_300_2690 lab=VSS}
-C {capa.sym} 500 2660 0 0 {name=CWDN value=2f}
-C {lab_pin.sym} 500 2630 0 0 {name=l_CWDN_500_2630 lab=DN}
-C {lab_pin.sym} 500 2690 0 0 {name=l_CWDN_500_2690 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2340 0 0 {name=GFAPA L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2310 0 0 {name=l_GFAPA_320_2310 lab=VDD}
+C {lab_pin.sym} 280 2340 0 0 {name=l_GFAPA_280_2340 lab=FB}
+C {lab_pin.sym} 320 2370 0 0 {name=l_GFAPA_320_2370 lab=fastb}
+C {lab_pin.sym} 320 2340 0 0 {name=l_GFAPA_320_2340 lab=VDD}
+T {FB while UP's master holds a 1, fast fall} 240 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 500 2340 0 0 {name=GFAPB L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 2310 0 0 {name=l_GFAPB_520_2310 lab=VDD}
+C {lab_pin.sym} 480 2340 0 0 {name=l_GFAPB_480_2340 lab=FU_m3}
+C {lab_pin.sym} 520 2370 0 0 {name=l_GFAPB_520_2370 lab=fastb}
+C {lab_pin.sym} 520 2340 0 0 {name=l_GFAPB_520_2340 lab=VDD}
+T {FB while UP's master holds a 1, fast fall} 440 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 2340 0 0 {name=GFANA L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 2310 0 0 {name=l_GFANA_720_2310 lab=fastb}
+C {lab_pin.sym} 680 2340 0 0 {name=l_GFANA_680_2340 lab=FB}
+C {lab_pin.sym} 720 2370 0 0 {name=l_GFANA_720_2370 lab=GFA_x}
+C {lab_pin.sym} 720 2340 0 0 {name=l_GFANA_720_2340 lab=VSS}
+T {FB while UP's master holds a 1, fast fall} 640 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 2340 0 0 {name=GFANB L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2310 0 0 {name=l_GFANB_920_2310 lab=GFA_x}
+C {lab_pin.sym} 880 2340 0 0 {name=l_GFANB_880_2340 lab=FU_m3}
+C {lab_pin.sym} 920 2370 0 0 {name=l_GFANB_920_2370 lab=VSS}
+C {lab_pin.sym} 920 2340 0 0 {name=l_GFANB_920_2340 lab=VSS}
+T {FB while UP's master holds a 1, fast fall} 840 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 2340 0 0 {name=GFBPA L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 2310 0 0 {name=l_GFBPA_1120_2310 lab=VDD}
+C {lab_pin.sym} 1080 2340 0 0 {name=l_GFBPA_1080_2340 lab=fastb}
+C {lab_pin.sym} 1120 2370 0 0 {name=l_GFBPA_1120_2370 lab=dgate}
+C {lab_pin.sym} 1120 2340 0 0 {name=l_GFBPA_1120_2340 lab=VDD}
+T {DN's input, fast path or the latched gate; wide p for the rise} 1040 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 2340 0 0 {name=GFBPB L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2310 0 0 {name=l_GFBPB_1320_2310 lab=VDD}
+C {lab_pin.sym} 1280 2340 0 0 {name=l_GFBPB_1280_2340 lab=gateb}
+C {lab_pin.sym} 1320 2370 0 0 {name=l_GFBPB_1320_2370 lab=dgate}
+C {lab_pin.sym} 1320 2340 0 0 {name=l_GFBPB_1320_2340 lab=VDD}
+T {DN's input, fast path or the latched gate; wide p for the rise} 1240 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2340 0 0 {name=GFBNA L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2310 0 0 {name=l_GFBNA_1520_2310 lab=dgate}
+C {lab_pin.sym} 1480 2340 0 0 {name=l_GFBNA_1480_2340 lab=fastb}
+C {lab_pin.sym} 1520 2370 0 0 {name=l_GFBNA_1520_2370 lab=GFB_x}
+C {lab_pin.sym} 1520 2340 0 0 {name=l_GFBNA_1520_2340 lab=VSS}
+T {DN's input, fast path or the latched gate; wide p for the rise} 1440 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 2340 0 0 {name=GFBNB L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 2310 0 0 {name=l_GFBNB_1720_2310 lab=GFB_x}
+C {lab_pin.sym} 1680 2340 0 0 {name=l_GFBNB_1680_2340 lab=gateb}
+C {lab_pin.sym} 1720 2370 0 0 {name=l_GFBNB_1720_2370 lab=VSS}
+C {lab_pin.sym} 1720 2340 0 0 {name=l_GFBNB_1720_2340 lab=VSS}
+T {DN's input, fast path or the latched gate; wide p for the rise} 1640 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 2340 0 0 {name=GXAPA L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 2310 0 0 {name=l_GXAPA_1920_2310 lab=VDD}
+C {lab_pin.sym} 1880 2340 0 0 {name=l_GXAPA_1880_2340 lab=REF}
+C {lab_pin.sym} 1920 2370 0 0 {name=l_GXAPA_1920_2370 lab=fastx}
+C {lab_pin.sym} 1920 2340 0 0 {name=l_GXAPA_1920_2340 lab=VDD}
+T {dummy, loads REF and DN's master as GFA loads FB and UP's} 1840 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 2340 0 0 {name=GXAPB L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2310 0 0 {name=l_GXAPB_2120_2310 lab=VDD}
+C {lab_pin.sym} 2080 2340 0 0 {name=l_GXAPB_2080_2340 lab=FD_m3}
+C {lab_pin.sym} 2120 2370 0 0 {name=l_GXAPB_2120_2370 lab=fastx}
+C {lab_pin.sym} 2120 2340 0 0 {name=l_GXAPB_2120_2340 lab=VDD}
+T {dummy, loads REF and DN's master as GFA loads FB and UP's} 2040 2280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 2660 0 0 {name=GXANA L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2630 0 0 {name=l_GXANA_320_2630 lab=fastx}
+C {lab_pin.sym} 280 2660 0 0 {name=l_GXANA_280_2660 lab=REF}
+C {lab_pin.sym} 320 2690 0 0 {name=l_GXANA_320_2690 lab=GXA_x}
+C {lab_pin.sym} 320 2660 0 0 {name=l_GXANA_320_2660 lab=VSS}
+T {dummy, loads REF and DN's master as GFA loads FB and UP's} 240 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2660 0 0 {name=GXANB L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 2630 0 0 {name=l_GXANB_520_2630 lab=GXA_x}
+C {lab_pin.sym} 480 2660 0 0 {name=l_GXANB_480_2660 lab=FD_m3}
+C {lab_pin.sym} 520 2690 0 0 {name=l_GXANB_520_2690 lab=VSS}
+C {lab_pin.sym} 520 2660 0 0 {name=l_GXANB_520_2660 lab=VSS}
+T {dummy, loads REF and DN's master as GFA loads FB and UP's} 440 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2660 0 0 {name=RAPA L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 2630 0 0 {name=l_RAPA_720_2630 lab=VDD}
+C {lab_pin.sym} 680 2660 0 0 {name=l_RAPA_680_2660 lab=qu}
+C {lab_pin.sym} 720 2690 0 0 {name=l_RAPA_720_2690 lab=both_b}
+C {lab_pin.sym} 720 2660 0 0 {name=l_RAPA_720_2660 lab=VDD}
+T {n sized to centre the reset pulse between 150 and 300 ps over corners} 640 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 2660 0 0 {name=RAPB L=0.15 W=1.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 2630 0 0 {name=l_RAPB_920_2630 lab=VDD}
+C {lab_pin.sym} 880 2660 0 0 {name=l_RAPB_880_2660 lab=qd}
+C {lab_pin.sym} 920 2690 0 0 {name=l_RAPB_920_2690 lab=both_b}
+C {lab_pin.sym} 920 2660 0 0 {name=l_RAPB_920_2660 lab=VDD}
+T {n sized to centre the reset pulse between 150 and 300 ps over corners} 840 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 2660 0 0 {name=RANA L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1120 2630 0 0 {name=l_RANA_1120_2630 lab=both_b}
+C {lab_pin.sym} 1080 2660 0 0 {name=l_RANA_1080_2660 lab=qu}
+C {lab_pin.sym} 1120 2690 0 0 {name=l_RANA_1120_2690 lab=RA_x}
+C {lab_pin.sym} 1120 2660 0 0 {name=l_RANA_1120_2660 lab=VSS}
+T {n sized to centre the reset pulse between 150 and 300 ps over corners} 1040 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2660 0 0 {name=RANB L=0.15 W=1.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1320 2630 0 0 {name=l_RANB_1320_2630 lab=RA_x}
+C {lab_pin.sym} 1280 2660 0 0 {name=l_RANB_1280_2660 lab=qd}
+C {lab_pin.sym} 1320 2690 0 0 {name=l_RANB_1320_2690 lab=VSS}
+C {lab_pin.sym} 1320 2660 0 0 {name=l_RANB_1320_2660 lab=VSS}
+T {n sized to centre the reset pulse between 150 and 300 ps over corners} 1240 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2660 0 0 {name=RBPA L=0.15 W=1.85 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2630 0 0 {name=l_RBPA_1520_2630 lab=VDD}
+C {lab_pin.sym} 1480 2660 0 0 {name=l_RBPA_1480_2660 lab=rstb}
+C {lab_pin.sym} 1520 2690 0 0 {name=l_RBPA_1520_2690 lab=rall}
+C {lab_pin.sym} 1520 2660 0 0 {name=l_RBPA_1520_2660 lab=VDD}
+T {drives both clears; wide to keep the reset pulse short} 1440 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 2660 0 0 {name=RBPB L=0.15 W=1.85 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1720 2630 0 0 {name=l_RBPB_1720_2630 lab=VDD}
+C {lab_pin.sym} 1680 2660 0 0 {name=l_RBPB_1680_2660 lab=both_b}
+C {lab_pin.sym} 1720 2690 0 0 {name=l_RBPB_1720_2690 lab=rall}
+C {lab_pin.sym} 1720 2660 0 0 {name=l_RBPB_1720_2660 lab=VDD}
+T {drives both clears; wide to keep the reset pulse short} 1640 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 2660 0 0 {name=RBNA L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1920 2630 0 0 {name=l_RBNA_1920_2630 lab=rall}
+C {lab_pin.sym} 1880 2660 0 0 {name=l_RBNA_1880_2660 lab=rstb}
+C {lab_pin.sym} 1920 2690 0 0 {name=l_RBNA_1920_2690 lab=RB_x}
+C {lab_pin.sym} 1920 2660 0 0 {name=l_RBNA_1920_2660 lab=VSS}
+T {drives both clears; wide to keep the reset pulse short} 1840 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 2660 0 0 {name=RBNB L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 2630 0 0 {name=l_RBNB_2120_2630 lab=RB_x}
+C {lab_pin.sym} 2080 2660 0 0 {name=l_RBNB_2080_2660 lab=both_b}
+C {lab_pin.sym} 2120 2690 0 0 {name=l_RBNB_2120_2690 lab=VSS}
+C {lab_pin.sym} 2120 2660 0 0 {name=l_RBNB_2120_2660 lab=VSS}
+T {drives both clears; wide to keep the reset pulse short} 2040 2600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 2980 0 0 {name=RCP L=0.15 W=2.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 2950 0 0 {name=l_RCP_320_2950 lab=VDD}
+C {lab_pin.sym} 280 2980 0 0 {name=l_RCP_280_2980 lab=rall}
+C {lab_pin.sym} 320 3010 0 0 {name=l_RCP_320_3010 lab=rallb}
+C {lab_pin.sym} 320 2980 0 0 {name=l_RCP_320_2980 lab=VDD}
+T {drives both clear-bar inputs} 240 2920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 2980 0 0 {name=RCN L=0.15 W=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 2950 0 0 {name=l_RCN_520_2950 lab=rallb}
+C {lab_pin.sym} 480 2980 0 0 {name=l_RCN_480_2980 lab=rall}
+C {lab_pin.sym} 520 3010 0 0 {name=l_RCN_520_3010 lab=VSS}
+C {lab_pin.sym} 520 2980 0 0 {name=l_RCN_520_2980 lab=VSS}
+T {drives both clear-bar inputs} 440 2920 0 0 0.2 0.2 {}
+C {capa.sym} 700 2980 0 0 {name=CWUP value=2f}
+C {lab_pin.sym} 700 2950 0 0 {name=l_CWUP_700_2950 lab=UP}
+C {lab_pin.sym} 700 3010 0 0 {name=l_CWUP_700_3010 lab=VSS}
+C {capa.sym} 900 2980 0 0 {name=CWDN value=2f}
+C {lab_pin.sym} 900 2950 0 0 {name=l_CWDN_900_2950 lab=DN}
+C {lab_pin.sym} 900 3010 0 0 {name=l_CWDN_900_3010 lab=VSS}

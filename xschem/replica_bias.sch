@@ -116,12 +116,12 @@ C {lab_pin.sym} 2220 270 0 0 {name=l_MSIN_2220_270 lab=SKB}
 C {lab_pin.sym} 2180 300 0 0 {name=l_MSIN_2180_300 lab=SK}
 C {lab_pin.sym} 2220 330 0 0 {name=l_MSIN_2220_330 lab=VSS}
 C {lab_pin.sym} 2220 300 0 0 {name=l_MSIN_2220_300 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=MSB L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 100 0 0 {name=MSB L=0.5 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 130 0 0 {name=l_MSB_2420_130 lab=VBN}
 C {lab_pin.sym} 2380 100 0 0 {name=l_MSB_2380_100 lab=SKB}
 C {lab_pin.sym} 2420 70 0 0 {name=l_MSB_2420_70 lab=VDD}
 C {lab_pin.sym} 2420 100 0 0 {name=l_MSB_2420_100 lab=VDD}
-T {start-up: charges VBN while it is below the detector threshold, off at the operating point} 2340 40 0 0 0.2 0.2 {}
+T {start-up: charges VBN while it is below the detector threshold, off at the operating point; W=8 brings VBN up within about 30 ns of the supply} 2340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MAN L=0.5 W=36 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l_MAN_1020_330 lab=ABIAS}
 C {lab_pin.sym} 980 -300 0 0 {name=l_MAN_980_300 lab=VBN}

@@ -6,4 +6,6 @@ The gate now holds the release. RSTI stays low once it has fallen, until RST ris
 
 The done flip-flop still powers up in either state. With RST high from power-up and done set, RSTI falls two REF cycles after RST does, so park_bias gets only the time that RST itself was high.
 
+The count is now held cleared until the park detector sets PARKED (see "RSTI released before the line was parked"), so a done flip-flop that powers up set is cleared before the count starts, and the release comes 32 REF cycles after PARKED rises.
+
 Runs: unless a paragraph names its run, the figures here are from schematic simulations (single-bench `signoff sim` runs and scratch decks) made on the design as it stood when this note was first committed (b12767a, 2026-12-24); where the README's CI run gives a figure of the same row, that run supersedes them.
