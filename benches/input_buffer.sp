@@ -1,12 +1,12 @@
 * ---------------------------------------------------------------------------
-* input_buffer.sp   REF buffer skew and delay into the s2d cell
+* input_buffer.sp   REF buffer skew and delay into its loads
 * ---------------------------------------------------------------------------
 
-* supplies and bias of the load cell
+* supply, and V_CTRL at the corner's lock estimate for the line's bias
 vdd   vdd  0  {vdd}
 emid  mid  0  vdd 0 0.5
-vbp   vbp  0  {vdd-1.0}
-vbn   vbn  0  0.8
+bctrl vctrl 0 v = 0.544 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
+xbias vctrl vbn vbn vbp vdd 0 replica_bias
 
 * REF through 50 ohm, 100 ps edges
 vref  src  0  pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
@@ -14,8 +14,24 @@ rref  src  in 50
 
 xbuf  in out outb vdd 0 input_buffer
 
-* s2d cell as the load
-xs2d  out outb tap0p tap0n vbp vbn vdd 0 delay_cell
+* ---------------------------------------------------------------------------
+* every stage the buffer drives in the IP, locked (RST low, parked)
+* ---------------------------------------------------------------------------
+vrst  rst_src 0 0
+rrst  rst_src rst 50
+vpk   parked_src 0 {vdd}
+rpk   parked_src parked 50
+xline out outb
++ tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5 tp6 tn6 tp7 tn7 tp8 tn8
++ tp9 tn9 tp10 tn10 tp11 tn11 tp12 tn12 tp13 tn13 tp14 tn14 tp15 tn15 tp16 tn16
++ vbp vbn vdd 0 delay_line
+.include $ROOT/spice/delay_line.spice
+xtap  out outb refl reflb vdd 0 ref_tap
+xstretch rst refl parked rsti vdd 0 reset_stretch
+xpark refl reflb rsti vpark vdd 0 park_bias
+
+* KLU, as this deck runs no noise analysis
+.options klu
 
 .control
 save v(in) v(out) v(outb) v(mid)

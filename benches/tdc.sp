@@ -95,7 +95,7 @@ aout    [dvalid di11 di10 di9 di8 di7 di6 di5 di4 di3 di2 di1 di0]
 
 .control
 save vdd rst ref start stop i(vdd) valid i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11
-+ clk_ref xdut.fb_dummy xdut.tp0 xdut.tn0 xdut.tp16 xdut.tn16 xdut.vctrl
++ clk_ref xdut.fb_dummy xdut.clk_pfd xdut.fb_pfd xdut.tp0 xdut.tn0 xdut.tp16 xdut.tn16 xdut.vctrl
 + xdut.xstart.clk xdut.xstop.clk start_capture stop_capture
 tran 20p 780n
 
@@ -116,6 +116,8 @@ let interval10 = v(i10)
 let interval11 = v(i11)
 let ref_out = v(clk_ref)
 let fb_out = v(xdut.fb_dummy)
+let ref_pfd = v(xdut.clk_pfd)
+let fb_pfd = v(xdut.fb_pfd)
 let vctrl = v(xdut.vctrl)
 let start_clock = v(xdut.xstart.clk)
 let stop_clock = v(xdut.xstop.clk)
@@ -123,7 +125,7 @@ let capture_start = v(start_capture)
 let capture_stop = v(stop_capture)
 set wr_singlescale
 set wr_vecnames
-wrdata tdc.dat vdd rst ref start stop idd valid tap0 tap16 ref_out fb_out vctrl
+wrdata tdc.dat vdd rst ref start stop idd valid tap0 tap16 ref_out fb_out ref_pfd fb_pfd vctrl
 + start_clock stop_clock capture_start capture_stop
 + interval0 interval1 interval2 interval3 interval4 interval5 interval6 interval7
 + interval8 interval9 interval10 interval11

@@ -162,7 +162,127 @@ covers it.
      - ``bias_startup`` bench; unit test of the measure on a waveform that never starts.
      - Covered: the bench fails a bias that never starts (unit tests); the figure itself is missed, see R8.
 
-4 Open points
+4 Review of the first landed circuit
+====================================
+
+A review of the first landed circuit found the cases below. The fixes and their runs are listed
+with them; each figure is from a `signoff sim` run of its bench on 2026-12-25 on the design of
+this change unless the status names the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 6 24 24 20 20
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R12
+     - serious
+     - Line tails 43 to 61 mV into triode at the input crossing at ss_cold; the cells switch with a current the replica does not see.
+     - Pair 4 um, tail 36 um (12 fingers); every VBN-gated device scaled with it; the row stack_headroom leaves out the replica's pair device, which copies a switched on device and is in triode by design (the headroom row keeps it and stays open).
+     - ``headroom`` at park and lock, every corner; ``held_swing`` open-loop run before and after (notes on tail headroom and on replica supply rejection).
+     - Met on the extracted line: stack headroom 53.9 mV at ss_cold (park), at least 228 mV elsewhere. Held-swing shift -0.53 % at ss_cold against -3.38 % before.
+   * - R13
+     - moderate
+     - C_SC parked at about twice the lock current at tt.
+     - The park switches did not settle in half a period, so I_PARK followed their resistance; they are now wide, on a clock gated by RST inside park_bias, and C_SC is set for about 3 ns.
+     - ``tdc`` park_ns and ``headroom`` span_park_ns at every corner (note on park switch settling).
+     - Parked spans 2.7 to 3.0 ns over the corners on the extracted line (headroom bench); the README names the CI figures.
+   * - R14, R38
+     - serious
+     - FB leads REF by 0.39 ns at a 3.6 ns park while the start gate needs over 0.7 ns at ss_cold; the bench fixed the lead at 1 ns.
+     - FB opens DN's input directly through two gates; the park sits near 3 ns.
+     - ``pfd_release`` sweeps the lead from 0.4 to 2 ns and the release phase; row ``pfd_start_lead`` on the least lead that pairs right.
+     - Met: 0 wrong of 35 at every corner, least lead 0.1 to 0.125 ns (note on the PFD start margin). Releases within 0.2 ns of an FB edge are left out as metastable; the IP releases on REF, far from FB.
+   * - R15, R35
+     - serious
+     - A short RST at power-up releases RSTI before the line is alive or parked.
+     - park_detect latches once V_CTRL is within about 30 mV of VPARK with bias current flowing; reset_stretch counts its 32 REF cycles from then.
+     - ``power_up`` bench with a 20 ns RST at every corner; rows ``power_up_release_span`` and ``power_up_lock``.
+     - Met: span at release 3.11 to 3.37 ns, locked 0.995 to 1.006 periods (note on the park detector).
+   * - R16
+     - moderate
+     - The replica amplifier's tail had its gate at VSS, so its current followed VDD.
+     - Tail mirrored from a VBN-gated device at two cell currents; mirror and tail widened and the pair put in its own well, which also mended its supply rejection.
+     - ``bias_loop``, ``bias_startup``, ``held_swing``.
+     - Phase margin 74 to 83 degrees; bias start-up still missed (see the pending list).
+   * - R17
+     - moderate
+     - Tap 0 is the s2d cell's output; the converter pair carried a whole tail at W = 0.5 um.
+     - A conditioning cell drives tap 0 (21 units); the converter pair is sized like the cell pair.
+     - ``tdc`` converter_match at every corner.
+     - See the README's results table.
+   * - R18
+     - moderate
+     - line_inl samples locked with span offsets of -76 to +67 ps and no row judged it.
+     - Row on each sample's span.
+     - ``line_inl`` row ``line_span``, 3.96 to 4.04 ns over 20 samples.
+     - See the README's results table.
+   * - R19
+     - moderate
+     - Converter copies ran a 5 uA tail against the real converter's 55 uA.
+     - Copies have the converter's pair and a quarter of its tail current.
+     - ``line_inl`` prints step16_lsb.
+     - See the README's results table.
+   * - R20, R36
+     - serious
+     - The jitter bench applied the factor of 4 twice and integrated noise a crossing never sees.
+     - Seeded transient with one differential current source sized from the cell's .noise density, checked by .ac; sqrt(16) once.
+     - ``jitter`` command bench at ss_hot; row ``jitter_source``; tests of the rms and band code.
+     - Bench built; the figure is still missed (pending list, note on the jitter estimate).
+   * - R21, R37
+     - moderate
+     - The VBN term was integrated from 1 MHz, and 15 to 30 pF on VBN would slow the replica loop below 5 times the DLL's bandwidth.
+     - Integrated from the DLL bandwidth; row on the replica loop's bandwidth ratio.
+     - ``jitter`` vbn term; ``bias_loop`` row ``bias_bandwidth``.
+     - Both missed at ss_hot (pending list); no sizing met 0.8 ps with a ratio of 5 within the power row.
+   * - R22
+     - moderate
+     - input_buffer was loaded by the s2d cell alone.
+     - Every real next stage is on the bench.
+     - ``input_buffer``, row ``ref_buffer_skew``.
+     - See the README's results table.
+   * - R23
+     - moderate
+     - park_loop preset V_CTRL at 0.55 VDD, far above the ss_cold lock.
+     - Preset from the corner's lock estimate.
+     - ``park_loop`` at every corner.
+     - Met: park_start 76 ns at ss_cold on the schematic line.
+   * - R24
+     - moderate
+     - converter_match was timed to OUTBUF; capture_window printed one end.
+     - Both are timed as the review asks.
+     - ``tdc``.
+     - See the README's results table.
+   * - R25 to R28, R31, R32
+     - serious
+     - Logic findings.
+     - Taken with the model and the flow.
+     - Not built here.
+     - Open, listed in the pending list.
+   * - R29
+     - moderate
+     - tdc's boundary events were placed open loop.
+     - Not mended yet.
+     - ``tdc``.
+     - Open, listed in the pending list.
+   * - R30, R33
+     - serious
+     - CI took 65 minutes on 8 cores and the plan's table did not sum to 200 CPU-minutes.
+     - KLU in every transient deck, idle samplers reduced to their input stage (row ``idle_sampler_load``), shorter runs.
+     - README CPU table from the CI run.
+     - See the README's CPU table.
+   * - R34
+     - serious
+     - Park current up to twice the lock current costs headroom at park.
+     - Stack sized for each corner's park current; headroom judged at the measured park state.
+     - ``headroom`` at park, every corner.
+     - Met with R12.
+
+5 Open points
 =============
 
 The following were found by runs after the reviews. All but the last are not yet mended; each stands

@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 """Figures of the tdc, line_inl, supply_step and bias_startup benches."""
 
+import re
+
 import numpy as np
 
 from .waveform import MeasureError
@@ -235,10 +237,42 @@ def phases(events, tap0):
     return np.array(result)
 
 
-def nearest_delay(inputs, outputs):
-    """Mean signed delay from each input edge to the output edge nearest it, for outputs that may lead."""
+def nearest_delays(inputs, outputs):
+    """Signed delay from each input edge to the output edge nearest it, for outputs that may lead."""
     inputs, outputs = np.asarray(inputs), np.asarray(outputs)
     if len(inputs) == 0 or len(outputs) == 0:
         raise MeasureError("no edges to pair")
-    delays = [outputs[np.argmin(np.abs(outputs - edge))] - edge for edge in inputs]
-    return float(np.mean(delays))
+    return np.array([outputs[np.argmin(np.abs(outputs - edge))] - edge for edge in inputs])
+
+
+def nearest_delay(inputs, outputs):
+    """Mean signed delay from each input edge to the output edge nearest it."""
+    return float(np.mean(nearest_delays(inputs, outputs)))
+
+
+PLACEMENT = re.compile(r"^\.param\s+(.*)$", re.M)
+OFFSET = re.compile(r"(\w+)\s*=\s*\{edge\(\d+\)\s*\+\s*lead\s*\+\s*([\d.]+)p\}")
+
+
+def intended_phases(deck_text):
+    """Phase after tap 0 that the deck means for each start (s1, s2, ...) and stop (p1, p2, ...)."""
+    offsets = {}
+    for line in PLACEMENT.findall(deck_text):
+        for name, picoseconds in OFFSET.findall(line):
+            offsets[name] = float(picoseconds) * 1e-12
+    starts = [offsets[f"s{k}"] for k in range(1, 100) if f"s{k}" in offsets]
+    stops = [offsets[f"p{k}"] for k in range(1, 100) if f"p{k}" in offsets]
+    if not starts or len(starts) != len(stops):
+        raise MeasureError(f"the deck places {len(starts)} starts and {len(stops)} stops")
+    return np.array(starts), np.array(stops)
+
+
+def misplaced(measured, intended, window=60e-12):
+    """Indices of events whose measured phase leaves its window. The window never wraps past a
+    tap-0 edge, so an event meant just after tap 0 that lands just before it is caught."""
+    measured, intended = np.asarray(measured), np.asarray(intended)
+    if len(measured) != len(intended):
+        raise MeasureError(f"{len(measured)} events measured against {len(intended)} placed")
+    low = np.maximum(intended - window, 0.0)
+    high = np.minimum(intended + window, PERIOD)
+    return [int(k) for k in np.nonzero((measured < low) | (measured >= high))[0]]

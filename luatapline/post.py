@@ -47,18 +47,23 @@ def tdc(folder):
     results = figures.decode_results(time, column(table, "valid"), bits, half)
     errors = figures.coding_errors(list(starts), list(stops), results)
 
-    # converters, counter lag and capture (design review R2, counter selection window)
+    # converters at the PFD inputs, the delays the loop balances
+    tap16 = tap0 + span
+    ref_pfd = crossings(time, column(table, "ref_pfd"), half, "rise")
+    fb_pfd = crossings(time, column(table, "fb_pfd"), half, "rise")
+    converter_match = (figures.follow_delay(tap0, ref_pfd, begin, end)
+                       - figures.follow_delay(tap16, fb_pfd, begin, end))
+
+    # counter lag and both ends of the CAPTURE delay
     ref_out = crossings(time, column(table, "ref_out"), half, "rise")
     fb_out = crossings(time, column(table, "fb_out"), half, "rise")
-    _, tap16 = tap0, tap0 + span
     ref_delay = figures.follow_delay(tap0, ref_out, begin, end)
     fb_delay = figures.follow_delay(tap16, fb_out, begin, end)
     capture = []
     for side in ("start", "stop"):
         clock = crossings(time, column(table, f"{side}_clock"), half, "rise")
         captured = crossings(time, column(table, f"capture_{side}"), half, "rise")
-        capture.append(figures.nearest_delay(clock, captured))
-    capture_delay = max(capture)
+        capture.extend(figures.nearest_delays(clock, captured))
     vctrl = column(table, "vctrl")
 
     # placement of each event, for the record
@@ -68,15 +73,27 @@ def tdc(folder):
         print(f"# interval {index + 1}: start {start_phase[index] * 1e12:.0f} ps and stop "
               f"{stop_phase[index] * 1e12:.0f} ps after tap 0, error {error:.2f} LSB")
 
+    # The events are placed open loop for the typical corner, so there they must land where the
+    # deck meant them, on the meant side of each tap-0 edge.
+    deck = folder / "run.sp"
+    if deck.exists() and deck.read_text().startswith("* run at tt,"):
+        start_meant, stop_meant = figures.intended_phases(deck.read_text())
+        wrong = [f"start {k + 1}" for k in figures.misplaced(start_phase, start_meant)]
+        wrong += [f"stop {k + 1}" for k in figures.misplaced(stop_phase, stop_meant)]
+        if wrong:
+            raise MeasureError(f"events off their placement: {', '.join(wrong)}")
+
     return {
         "vctrl_park_v": float(np.interp(release, time, vctrl)),
         "vctrl_lock_v": float(np.interp(end, time, vctrl)),
         "ref_converter_ps": ref_delay * 1e12,
         "fb_converter_ps": fb_delay * 1e12,
-        "converter_match_ps": (ref_delay - fb_delay) * 1e12,
+        "converter_match_ps": converter_match * 1e12,
         "counter_lag_ns": ref_delay * 1e9,
-        "capture_delay_ns": capture_delay * 1e9,
-        "lag_minus_capture_ns": (ref_delay - capture_delay) * 1e9,
+        "capture_delay_min_ns": min(capture) * 1e9,
+        "capture_delay_max_ns": max(capture) * 1e9,
+        "lag_minus_capture_ns": (ref_delay - max(capture)) * 1e9,
+        "lag_minus_early_capture_ns": (ref_delay - min(capture)) * 1e9,
         "park_ns": park * 1e9,
         "lock_ns": lock * 1e9,
         "lock_periods": float(np.mean(span[locked])) / figures.PERIOD,

@@ -16,7 +16,11 @@
 * reference and reset
 * ---------------------------------------------------------------------------
 xin     REF refp refn VDD VSS input_buffer
-xstretch RST refp parked RSTI VDD VSS reset_stretch
+
+* The reset and park logic take REF through a tap of their own, so the
+* line's true and complement inputs carry equal loads.
+xtap    refp refn refl reflb VDD VSS ref_tap
+xstretch RST refl parked RSTI VDD VSS reset_stretch
 
 * RSTI is held until the line's tail current has reached the park current,
 * since at power-up V_CTRL rides up with VDD on C_LOOP and the line starts
@@ -26,7 +30,7 @@ xdetect vctrl vpark vbn RST parked VDD VSS park_detect
 * ---------------------------------------------------------------------------
 * loop
 * ---------------------------------------------------------------------------
-xpark   refp refn RSTI vpark VDD VSS park_bias
+xpark   refl reflb RSTI vpark VDD VSS park_bias
 xpfd    clk_pfd fb_pfd RSTI up dn VDD VSS pfd
 xpump   up dn RSTI vctrl vpark vbn VDD VSS charge_pump
 xbias   vctrl vbn vbn vbp VDD VSS replica_bias

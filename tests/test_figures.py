@@ -248,3 +248,44 @@ def test_result_after_the_next_start_still_counts():
     assert figures.coding_errors(starts, stops, results) == pytest.approx([0.0, 0.0])
     late = [(143e-9, 48), (170e-9, 100)]
     assert figures.coding_errors(starts, stops, late) == pytest.approx([52.0, 52.0])
+
+
+def test_nearest_delays_keep_each_edge():
+    clock = np.array([1e-9, 5e-9, 9e-9])
+    captured = clock + np.array([-12e-12, 30e-12, 7e-12])
+    assert figures.nearest_delays(clock, captured) == pytest.approx([-12e-12, 30e-12, 7e-12])
+    assert figures.nearest_delays(clock, captured[::-1]) == pytest.approx([-12e-12, 30e-12, 7e-12])
+
+
+DECK = """* run at tt, 1.8 V, 27 C
+.param s1 = {edge(113) + lead +   20p}  p1 = {edge(115) + lead + 3980p}    $ 0 15
+.param s2 = {edge(123) + lead + 2000p}  p2 = {edge(127) + lead +  625p}    $ 8 2
+"""
+
+
+def test_intended_phases_read_from_the_deck():
+    starts, stops = figures.intended_phases(DECK)
+    assert starts == pytest.approx([20e-12, 2000e-12])
+    assert stops == pytest.approx([3980e-12, 625e-12])
+
+
+def test_intended_phases_fail_on_a_deck_without_pairs():
+    with pytest.raises(MeasureError):
+        figures.intended_phases("* run at tt\n.param s1 = {edge(113) + lead + 20p}\n")
+    with pytest.raises(MeasureError):
+        figures.intended_phases("")
+
+
+def test_misplaced_catches_an_event_across_tap0():
+    meant = np.array([20e-12, 3980e-12, 2000e-12])
+    assert figures.misplaced([25e-12, 3970e-12, 1990e-12], meant) == []
+    # meant just after tap 0, landed just before the next tap-0 edge, and the reverse
+    assert figures.misplaced([3995e-12, 3970e-12, 1990e-12], meant) == [0]
+    assert figures.misplaced([25e-12, 5e-12, 1990e-12], meant) == [1]
+    # a factor of 2 in the phase is caught too
+    assert figures.misplaced([25e-12, 3970e-12, 4000e-12 / 2 * 2 - 1e-12 - 1000e-12], meant) == [2]
+
+
+def test_misplaced_needs_one_measure_per_event():
+    with pytest.raises(MeasureError):
+        figures.misplaced([1e-12], [1e-12, 2e-12])

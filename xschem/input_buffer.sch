@@ -67,8 +67,8 @@ C {lab_pin.sym} 1020 -30 0 0 {name=l37 lab=B}
 C {lab_pin.sym} 980 0 0 0 {name=l38 lab=C}
 C {lab_pin.sym} 1020 30 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1020 0 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M1P L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {OUT driver; p/n ratio evens rise and fall} 1140 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -200 0 0 {name=M1P L=0.15 W=2.12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {OUT driver; its pull-up, 2.12 um, sets OUT against OUTB within 5 ps at every corner, since B comes through the pass gate} 1140 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -230 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1180 -200 0 0 {name=l42 lab=B}
 C {lab_pin.sym} 1220 -170 0 0 {name=l43 lab=OUT}
@@ -78,8 +78,8 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l45 lab=OUT}
 C {lab_pin.sym} 1180 0 0 0 {name=l46 lab=B}
 C {lab_pin.sym} 1220 30 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M3P L=0.15 W=1.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {OUTB driver, equal to OUT driver} 1340 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -200 0 0 {name=M3P L=0.15 W=1.82 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {OUTB driver, pull-up 1.82 um, set with the OUT driver on the input_buffer bench} 1340 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -230 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1380 -200 0 0 {name=l50 lab=C}
 C {lab_pin.sym} 1420 -170 0 0 {name=l51 lab=OUTB}
