@@ -167,7 +167,7 @@ alterparam line_on = 0
 alterparam vctrl_set = $&estimate
 reset
 save v(vctrl)
-tran 50p 200n
+tran 50p 120n
 let vctrl_park = v(vctrl)[length(v(vctrl)) - 1]
 
 * ---------------------------------------------------------------------------

@@ -6,7 +6,7 @@
 * ---------------------------------------------------------------------------
 * VDD steps up by 50 mV at step_at and back down 40 cycles later, each edge
 * 200 ps long.
-.param step_at = 260n
+.param step_at = 160n
 .param hold = 160n
 vdd     vdd 0 pwl(0 {vdd} {step_at} {vdd} {step_at+200e-12} {vdd+0.05}
 +                {step_at+hold} {vdd+0.05} {step_at+hold+200e-12} {vdd})
@@ -106,7 +106,7 @@ reset
 echo "vctrl_start_v = $&start"
 
 save vdd ref_src xdut.tp0 xdut.tn0 xdut.tp16 xdut.tn16 xdut.vctrl xdut.vbn
-tran 20p 580n 0 20p
+tran 20p 480n 0 20p
 rusage time
 
 let ref = v(ref_src)
