@@ -9,7 +9,7 @@ vctrl  vctrl 0 {vctrl_set}
 xbias  vctrl vbn vbn vbp vdd 0 replica_bias
 
 * lock level estimate; park lies a little below it
-bguess guess 0 v = 0.544 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
+bguess guess 0 v = 0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
 
 * ---------------------------------------------------------------------------
 * buffer, loop open at its inverting input

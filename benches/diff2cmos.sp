@@ -4,11 +4,11 @@
 * ---------------------------------------------------------------------------
 * supply, reference and bias
 * ---------------------------------------------------------------------------
-* V_CTRL near each corner's lock point (0.94 V tt, 0.54 V ss_cold, 0.83 V
+* V_CTRL near each corner's lock point (0.96 V tt, 0.56 V ss_cold, 0.85 V
 * ss_hot, 1.08 V ff_cold), fitted on supply and temperature, and the replica
 * bias gives the tail gate.
 vdd    vdd  0  {vdd}
-bctrl  vctrl 0 v = 0.544 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
+bctrl  vctrl 0 v = 0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
 xbias  vctrl vbn vbn vbp vdd 0 replica_bias
 
 vrefp  refp_src 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)

@@ -26,7 +26,7 @@ rup    up_src up 50
 rdn    dn_src dn 50
 
 * lock estimate, on a node of its own
-bguess lock_estimate 0 v = 0.544 + 0.002*(temper+40) + 1.44*(v(vdd)-1.62)
+bguess lock_estimate 0 v = 0.564 + 0.002*(temper+40) + 1.44*(v(vdd)-1.62)
 
 * ---------------------------------------------------------------------------
 * park level, pump, loop capacitor and bias

@@ -5,7 +5,7 @@
 * supply, and V_CTRL at the corner's lock estimate for the line's bias
 vdd   vdd  0  {vdd}
 emid  mid  0  vdd 0 0.5
-bctrl vctrl 0 v = 0.544 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
+bctrl vctrl 0 v = 0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
 xbias vctrl vbn vbn vbp vdd 0 replica_bias
 
 * REF through 50 ohm, 100 ps edges

@@ -17,7 +17,7 @@ vctrl  vctrl  0  {vctrl_set}
 xbias  vctrl vbn vbn vbp vdd 0 replica_bias
 
 * first guess of the lock level, the same estimate as the tap loading bench
-bguess guess  0  v = 0.544 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
+bguess guess  0  v = 0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
 
 * VBN's capacitance probe and the floating probe between the cell's outputs,
 * off but for their own runs

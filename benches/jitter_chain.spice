@@ -30,8 +30,17 @@ xafter cp cn dp dn vbp vbn vdd 0 delay_cell
 * tap loads
 * ---------------------------------------------------------------------------
 * Each tap carries a line tap's load: two samplers, never clocked here, so
-* their idle input stages, and a converter copy. The after cell's outputs
-* carry only their own wiring.
+* their idle input stages, and a converter copy, and every output carries
+* the drawn line's tap wiring, 6.3 fF on P and 7.1 fF on N (tap_wiring row of
+* the drawn line's configuration).
+cwap ap 0 6.3f
+cwan an 0 7.1f
+cwbp bp 0 6.3f
+cwbn bn 0 7.1f
+cwcp cp 0 6.3f
+cwcn cn 0 7.1f
+cwdp dp 0 6.3f
+cwdn dn 0 7.1f
 xsap1  ap an vdd 0 sampler_input
 xsap2  ap an vdd 0 sampler_input
 xcap   ap an vbn vdd 0 converter_load

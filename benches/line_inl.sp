@@ -77,10 +77,10 @@ cpw15 pw15 0 2f
 * RST is low throughout. The reset stretcher starts released (both release
 * flip-flops clear) and the PFD as a reset leaves it (start gate shut, both
 * flip-flops clear), so the loop runs from the first REF edge instead of
-* parking for 32 cycles. V_CTRL starts at 0.930 V, a span of about 3.8 ns at
+* parking for 32 cycles. V_CTRL starts at 0.950 V, a span of about 3.8 ns at
 * tt. That is short of every sample's lock, and FB leads REF by enough for the
 * start gate to open in time, so FB edge k pairs with REF edge k+1.
-.param vctrl_start = 0.930
+.param vctrl_start = 0.950
 .ic v(xdut.vctrl)={vctrl_start}
 .ic v(rsti)=0 v(xdut.xstretch.rq)=0 v(xdut.xstretch.h1)=0 v(xdut.xstretch.hold)=0
 .ic v(xdut.xpfd.gate)=0 v(xdut.xpfd.gateb)={vdd} v(xdut.xpfd.qu)=0 v(xdut.xpfd.qd)=0

@@ -35,7 +35,7 @@ rpref  pref_src pref 50
 xpfd   pref pfb pfd_rst up dn vdd 0 pfd
 
 * lock estimate, on a node of its own
-bguess lock_estimate 0 v = 0.544 + 0.002*(temper+40) + 1.44*(v(vdd)-1.62)
+bguess lock_estimate 0 v = 0.564 + 0.002*(temper+40) + 1.44*(v(vdd)-1.62)
 
 * ---------------------------------------------------------------------------
 * park level, pump, loop capacitor and bias

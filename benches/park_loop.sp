@@ -20,7 +20,7 @@ rdn    dn_src  dn 50
 * V_CTRL starts at the corner's lock level, held by C_LOOP until the park
 * switch closes. The estimate is the one the headroom bench searches from.
 .ic v(vctrl)={vctrl_from}
-bguess lock_estimate 0 v = 0.544 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
+bguess lock_estimate 0 v = 0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
 
 * ---------------------------------------------------------------------------
 * park level with its load: park switch, C_LOOP and the replica's input

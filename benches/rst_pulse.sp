@@ -17,7 +17,7 @@ rstart  start_src start 50
 rstop   stop_src stop 50
 
 * lock estimate, on a node of its own
-bguess  lock_estimate 0 v = 0.544 + 0.002*(temper+40) + 1.44*(v(vdd)-1.62)
+bguess  lock_estimate 0 v = 0.564 + 0.002*(temper+40) + 1.44*(v(vdd)-1.62)
 
 * ---------------------------------------------------------------------------
 * IP

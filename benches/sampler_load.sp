@@ -24,7 +24,7 @@ vin    in 0 dc {other}
 xidle  ip in vdd 0 sampler_input
 
 * lock level of V_CTRL, the low end of the swing
-bguess lock_estimate 0 v = 0.544 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
+bguess lock_estimate 0 v = 0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
 
 .control
 * search state, made before the first analysis so that it outlasts it

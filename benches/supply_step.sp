@@ -100,7 +100,7 @@ cpw15 pw15 0 2f
 .options klu
 
 .control
-let start = 0.544 + 0.002*($temp + 40) + 1.44*(supply - 1.62)
+let start = 0.564 + 0.002*($temp + 40) + 1.44*(supply - 1.62)
 alterparam vctrl_start = $&start
 reset
 echo "vctrl_start_v = $&start"

@@ -7,7 +7,7 @@
 * V_CTRL is held by a source near the lock point (0.97 V at tt), so the span
 * move shows the load alone, with no loop to take it out.
 vdd    vdd  0  {vdd}
-bctrl  vctrl 0 v = 0.544 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
+bctrl  vctrl 0 v = 0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
 xbias  vctrl vbn vbn vbp vdd 0 replica_bias
 
 vrefp  refp_src 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)

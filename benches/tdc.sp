@@ -20,7 +20,7 @@ rrst    rst_src rst 50
 * sampler clocks as tap 0 rises, so phase p after it lands in code p / 250 ps.
 * Interval k starts on edge 113 + 10 k; START and STOP stay high for 36 ns.
 .func edge(n) {1n + 4n*n}
-.param lead = 101p
+.param lead = 351p
 .param hold = 36n
 
 *        start edge       start phase       stop edge         stop phase    codes   T (ns)

@@ -115,6 +115,59 @@ The plan's single RST became two. RST at the pin starts the internal reset RSTI,
 holds for 32 REF cycles from its rise and releases on REF (section 3, case S2). The park switch, the
 PFD, park_bias and the logic run from RSTI.
 
+Three more changes depart from the plan's blocks. A small block, ref_tap (two equal inverters), takes
+REF from the input buffer's two outputs for reset_stretch and park_bias, so that the s2d cell's
+inputs carry equal loads. park_bias runs its switched-capacitor switches from a clock of its own,
+gated by RST inside the block and split into two phases that never overlap. park_detect sits
+between V_CTRL, VPARK and reset_stretch, as the plan asks. A fresh reviewer, given only the
+specification, the plan and a list of these changes with the new sizes, worked them through by hand
+and reported the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Status
+   * - F1
+     - serious
+     - If park_bias's RST were the pin and not RSTI, the park level would collapse while the park
+       switch is still closed.
+     - None needed: park_bias and the park switch both take RSTI at the top level.
+     - Checked in spice/luatapline.spice; rst_pulse and power_up run the case.
+   * - F2
+     - serious
+     - An nfet-input dummy-node buffer in the pump is cut off at ss_cold, where V_CTRL sits near
+       0.5 V.
+     - None needed: the buffer has a pfet pair in its own well with a mirrored pfet tail.
+     - The pump's steering node sat within 20 to 45 mV of V_CTRL at ss_cold (scratch run, note on
+       the pump source headroom).
+   * - F3
+     - serious
+     - The drawn wiring lengthens the park past 3.7 ns if C_SC was set on the schematic line.
+     - C_SC was set on the extracted line.
+     - Parked spans in the README's results table.
+   * - F4
+     - moderate
+     - Power at tt near or over 3.7 mW once the wiring and the wider pair are counted.
+     - Pair back to 2 um (a quarter of each tap's load), C_SC set again.
+     - See the README's results table.
+   * - F5
+     - moderate
+     - ck and ckb overlap at their crossing, so MSV and the transmission gate are briefly on together
+       and feed VDD into the sense node.
+     - Two phases from cross-coupled NOR gates, each waiting for the other's driven gate.
+     - park_loop met at tt and ss_cold after the change; parked spans in the README.
+   * - F6
+     - moderate
+     - The tails' gate-drain capacitance kicks VBN by about 2 mV on a 50 mV supply step, worth 25 to
+       115 ps of span for a period or two.
+     - None yet: holding VBN needs far more VBN capacitance with a faster replica loop.
+     - Seen in supply_step (note on the supply step); the row stays open.
+
 3 Second review
 ===============
 

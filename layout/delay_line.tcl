@@ -10,9 +10,9 @@ set devices {
     MLN1  pfet   4.0   0.15  2
     MLP1  pfet   4.0   0.15  2
     MLP2  pfet   4.0   0.15  2
-    MIP   nfet   4.0   0.15  2
-    MIN   nfet   4.0   0.15  2
-    MT    nfet  36.0   0.50  12
+    MIP   nfet   2.0   0.15  2
+    MIN   nfet   2.0   0.15  2
+    MT    nfet  48.0   0.50  12
 }
 
 # ------------------------------------------------------------ array

@@ -213,7 +213,7 @@ def pfd():
 # ---------------------------------------------------------------------------
 def pump_bias():
     return [
-        nfet("MB", "pb", "VBN", "VSS", w=12, l=0.5, nf=4, note="a third of a cell tail, for beta of 0.18 to 0.4"),
+        nfet("MB", "pb", "VBN", "VSS", w=16, l=0.5, nf=4, note="a third of a cell tail, for beta of 0.18 to 0.4"),
         pfet("MPD", "pb", "pb", "VDD", w=16, l=0.5, nf=4, note="diode, one to one with MPS; wide so MB keeps its VDS at park, ss_cold"),
     ]
 
@@ -222,7 +222,7 @@ def dummy_buffer(inp, inn, out):
     # The tail has its own diode at half MPD's current density, and the pair is
     # short and wide, so both stay saturated with V_CTRL near 0.4 V at ss_cold.
     return [
-        nfet("MBT", "bd", "VBN", "VSS", w=12, l=0.5, nf=4, note="one pump current"),
+        nfet("MBT", "bd", "VBN", "VSS", w=16, l=0.5, nf=4, note="one pump current"),
         pfet("MTD", "bd", "bd", "VDD", w=32, l=0.5, nf=8, note="diode, half MAT, wide for a low VSDAT in MAT"),
         pfet("MAT", "bt", "bd", "VDD", w=64, l=0.5, nf=16, note="twice the pump current"),
         pfet("MAA", "ba", inp, "bt", b="bt", w=16, l=0.15, nf=4, note="pair in its own well, for headroom"),
@@ -246,7 +246,7 @@ def charge_pump():
     devices += pump_bias()
     devices += [
         pfet("MPS", "ps", "pb", "VDD", w=16, l=0.5, nf=4, note="UP source"),
-        nfet("MNS", "ns", "VBN", "VSS", w=12, l=0.5, nf=4, note="DN sink, equal to MB, sized with the tail for headroom at park"),
+        nfet("MNS", "ns", "VBN", "VSS", w=16, l=0.5, nf=4, note="DN sink, equal to MB, sized with the tail for headroom at park"),
         pfet("MUP", "VCTRL", "upib", "ps", w=4, nf=2, note="switch; at W=1 it held ps 0.9 V above V_CTRL and pushed MPS into triode at ss_cold"),
         pfet("MUX", "vdum", "upi", "ps", w=4, nf=2, note="matches MUP"),
         nfet("MDN", "VCTRL", "dni", "ns", w=2, note="switch, half MUP for equal on-resistance"),
@@ -284,7 +284,7 @@ def cp_buffer():
 # ---------------------------------------------------------------------------
 # park bias
 # ---------------------------------------------------------------------------
-CSC_SIDE = 12.4
+CSC_SIDE = 11.5
 
 
 def park_devices(gate="g", output="g", sense="y"):
@@ -296,7 +296,7 @@ def park_devices(gate="g", output="g", sense="y"):
     devices += [
         pfet("MLD1", "VPARK", "VPARK", "VDD", w=4, l=0.15, nf=2, note="load diode, as in the cell"),
         pfet("MLD2", "VPARK", "VPARK", "VDD", w=4, l=0.15, nf=2, note="load bias half"),
-        nfet("M1", "VPARK", g, "VSS", w=36, l=0.5, nf=12, note="I_PARK; a cell tail, so g stays within the amplifier's swing at ss_cold"),
+        nfet("M1", "VPARK", g, "VSS", w=48, l=0.5, nf=12, note="I_PARK; a cell tail, so g stays within the amplifier's swing at ss_cold"),
         mim("CPK", "VPARK", "VDD", w=22, l=22, note="VPARK to VDD, as C_LOOP"),
     ]
 
@@ -304,18 +304,28 @@ def park_devices(gate="g", output="g", sense="y"):
     # The switches are wide enough to settle C_SC within half a period at
     # ss_cold, so they get a gated clock of their own and load REF only with
     # these two gates while the loop is locked.
-    devices += nor2("GCK", "REFB", "rstb", "ck", wn=2, wp=8, why="ck = REF and RST, drives MSV and TSY's nfet")
-    devices += nand2("GCB", "REF", "RST", "ckb", wn=4, wp=4, why="ckb, the complement of ck, edge for edge")
+    devices += nor2("GCK", "REFB", "rstb", "ck", wn=1, wp=4, why="ck = REF and RST")
+    devices += nand2("GCB", "REF", "RST", "ckb", wn=2, wp=2, why="ckb, the complement of ck, edge for edge")
+
+    # two phases that never overlap
+    # Each phase waits for the other's driven gate to turn off, so MSV and TSY
+    # are never on together and VDD never feeds the sense node directly.
+    devices += nor2("GP2", "ckb", "p1d", "p2", wn=1, wp=4, why="transfer phase, after MSV is off")
+    devices += nor2("GP1", "ck", "tgn", "p1", wn=1, wp=4, why="reset phase, after TSY is off")
+    devices += inverter("IP1", "p1", "msvb", wn=2, wp=4, why="drives MSV's gate")
+    devices += inverter("IP1D", "msvb", "p1d", why="MSV's gate state, back to GP2")
+    devices += inverter("IP2", "p2", "tgp", wn=2, wp=4, why="drives TSY's pfet")
+    devices += inverter("IP2N", "tgp", "tgn", wn=2, wp=4, why="drives TSY's nfet, and back to GP1")
 
     # switched capacitor from VDD to the sense node
     devices += [
         mim("CSC", "x", "VDD", w=CSC_SIDE, l=CSC_SIDE, note="C_SC, sets the park delay"),
-        pfet("MSV", "x", "ck", "VDD", w=8, nf=2, note="resets C_SC to VDD, settled to 0.1 % in half a period at ss_cold"),
+        pfet("MSV", "x", "msvb", "VDD", w=8, nf=2, note="resets C_SC to VDD, settled to 0.1 % in half a period at ss_cold"),
     ]
-    devices += passgate("TSY", "x", y, "ck", "ckb", wn=16, wp=16,
+    devices += passgate("TSY", "x", y, "tgn", "tgp", wn=16, wp=16,
                         why="moves C_SC's charge to y, settled in half a period at ss_cold")
     devices += [
-        nfet("M2", y, g, "VSS", w=36, l=0.5, nf=12, note="copy of M1"),
+        nfet("M2", y, g, "VSS", w=48, l=0.5, nf=12, note="copy of M1"),
         mim("CY", y, "VSS", w=20, l=20, note="smooths the switched charge on y"),
         mim("CC", y, g, w=20, l=20, note="Miller capacitor around M2"),
     ]

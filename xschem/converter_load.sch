@@ -11,19 +11,19 @@ C {ipin.sym} 40 -450 0 0 {name=p2 lab=INN}
 C {ipin.sym} 40 -420 0 0 {name=p3 lab=VBN}
 C {iopin.sym} 40 -390 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 40 -360 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MT L=0.5 W=9 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MT L=0.5 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
 T {tail, a quarter of the cell tail, enough for the pair's input capacitance} 140 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=VBN}
 C {lab_pin.sym} 220 -170 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 -200 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MIP L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -200 0 0 {name=MIP L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 T {input, equal to diff2cmos} 340 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -230 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 380 -200 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 420 -170 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 420 -200 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MIN L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MIN L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 T {input, equal to diff2cmos} 540 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -230 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 -200 0 0 {name=l10 lab=INN}

@@ -24,13 +24,13 @@ C {lab_pin.sym} 380 0 0 0 {name=l12 lab=VCTRL}
 C {lab_pin.sym} 420 -30 0 0 {name=l13 lab=VDD}
 C {lab_pin.sym} 420 0 0 0 {name=l14 lab=VDD}
 T {biased load at V_CTRL, equal to the cell} 340 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MRI L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MRI L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 170 0 0 {name=l15 lab=VREP}
 C {lab_pin.sym} 280 200 0 0 {name=l16 lab=VDD}
 C {lab_pin.sym} 320 230 0 0 {name=l17 lab=RTAIL}
 C {lab_pin.sym} 320 200 0 0 {name=l18 lab=VSS}
 T {pair device held on, equal to the cell} 240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MRT L=0.5 W=36 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MRT L=0.5 W=48 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l19 lab=RTAIL}
 C {lab_pin.sym} 280 400 0 0 {name=l20 lab=VBNR}
 C {lab_pin.sym} 320 430 0 0 {name=l21 lab=VSS}
@@ -48,13 +48,13 @@ C {lab_pin.sym} 880 0 0 0 {name=l28 lab=VBP}
 C {lab_pin.sym} 920 -30 0 0 {name=l29 lab=VDD}
 C {lab_pin.sym} 920 0 0 0 {name=l30 lab=VDD}
 T {second diode load} 840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MBI L=0.15 W=4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=MBI L=0.15 W=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l31 lab=VBP}
 C {lab_pin.sym} 780 200 0 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 820 230 0 0 {name=l33 lab=BTAIL}
 C {lab_pin.sym} 820 200 0 0 {name=l34 lab=VSS}
 T {pair device held on} 740 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MBT L=0.5 W=36 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MBT L=0.5 W=48 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l35 lab=BTAIL}
 C {lab_pin.sym} 780 400 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 820 430 0 0 {name=l37 lab=VSS}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 2380 100 0 0 {name=l_MSB_2380_100 lab=SKB}
 C {lab_pin.sym} 2420 70 0 0 {name=l_MSB_2420_70 lab=VDD}
 C {lab_pin.sym} 2420 100 0 0 {name=l_MSB_2420_100 lab=VDD}
 T {start-up: charges VBN while it is below the detector threshold, off at the operating point; W=8 brings VBN up within about 30 ns of the supply} 2340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MAN L=0.5 W=36 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MAN L=0.5 W=48 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l_MAN_1020_330 lab=ABIAS}
 C {lab_pin.sym} 980 -300 0 0 {name=l_MAN_980_300 lab=VBN}
 C {lab_pin.sym} 1020 -270 0 0 {name=l_MAN_1020_270 lab=VSS}

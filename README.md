@@ -13,23 +13,29 @@ V_CTRL with it and leaves the cell swing, the tail current and the delay nearly 
 
 ## 1 Block diagram
 
-The blocks and their connections are shown below. RSTI is the internal reset, held by reset_stretch
-for 32 REF cycles after RST rises and released on REF.
+The blocks and their connections are shown below. RSTI is the internal reset. reset_stretch holds it
+from RST's rise until park_detect has latched that V_CTRL sits at the park level, then for 32 more REF
+cycles, and releases it on REF.
 
 ```
- REF ─► input_buffer ─► s2d cell ─tap0─► cell 1 ─► … ─► cell 16 ─tap16─► load cell
-                                    │                              │
-                               diff2cmos ─► CLK_REF           diff2cmos ─► clock-net dummy
-                                    │                              │
-                                    └─────────►  pfd  ◄────────────┘
-                                                  │ UP, DN
-      park_bias ─VPARK─►  charge_pump, C_LOOP to VDD  ◄─ RSTI ◄─ reset_stretch ◄─ RST
-                                                  │ V_CTRL
-                                             replica_bias ─► VBN, VBP to every cell
+ REF ─► input_buffer ─► s2d cell ─► conditioning cell ─tap0─► cell 1 ─► … ─► cell 16 ─tap16─► load cell
+              │                                         │                                │
+           ref_tap ─► reset_stretch, park_bias      diff2cmos ─► CLK_REF            diff2cmos ─► clock-net dummy
+                                                        │                                │
+                                                        └─────────────►  pfd  ◄──────────┘
+                                                                          │ UP, DN
+      park_bias ─VPARK─►  charge_pump, C_LOOP to VDD  ◄─ RSTI ◄─ reset_stretch ◄─ park_detect, RST
+                                                                          │ V_CTRL
+                                                                     replica_bias ─► VBN, VBP to every cell
  START ─► event_buffer ─► 16 samplers on taps 1..16 ─► START_WORD ─┐
  STOP  ─► event_buffer ─► 16 samplers on taps 1..16 ─► STOP_WORD  ─┼─► tdc_logic ─► result
                           CLK_REF, CAPTURE, STROBE ────────────────┘
 ```
+
+The delay line is drawn (layout/delay_line.tcl) as a row of 21 equal units: an end dummy, the s2d cell,
+the conditioning cell, cells 1 to 16, the load cell and an end dummy. Every tap leaves on an equal route
+to the top edge, and the extracted line carries 6.3 fF of wiring on each TAPP and 7.1 fF on each TAPN.
+Every bench that includes the line simulates that extraction (capacitance only).
 
 ## 2 Results
 
@@ -98,7 +104,9 @@ Two commands set up and run everything on a fresh machine with the tools listed 
 | Command | Does |
 |---|---|
 | `make tdc` | installs the Python packages, builds the netlists and the logic image, runs the whole TDC at tt and prints its figures |
-| `make check` | the same set-up, the unit tests, then `signoff run signoff/luatapline.toml` and the open items in signoff/pending |
+| `make check` | the same set-up, the unit tests, then `signoff run` on every configuration in signoff/ (the whole IP, and the drawn line's DRC, LVS and extraction) and the open items in signoff/pending |
+| `make crossings` | each block's shortest bench at the crossing corners (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors), outside CI; writes doc/crossing_runs.md |
+| `make layout-png` | the picture of the drawn line in doc/plots |
 
 `.ci/run` installs the system packages and calls `make check`. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
@@ -106,7 +114,8 @@ SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in
 ## 4 Tools
 
 The project needs the `signoff` command, which judges every bench against the specification's limits,
-and ngspice 45 with XSPICE d_cosim, Icarus Verilog, xschem and the sky130A PDK under PDK_ROOT.
+and ngspice 45 with XSPICE d_cosim, Icarus Verilog, xschem, Magic, Netgen, KLayout and the sky130A PDK
+under PDK_ROOT.
 Python 3 with NumPy runs the measurements and pytest their tests.
 
 ## 5 Files
@@ -115,14 +124,16 @@ The sources are arranged as follows.
 
 | Folder | Holds |
 |---|---|
-| xschem | leaf cells; pfd, charge_pump, cp_buffer, park_bias, park_loop and reset_stretch are typed out by scripts/loop_schematics.py |
+| xschem | leaf cells; pfd, charge_pump, cp_buffer, park_bias, park_loop, park_detect and reset_stretch are typed out by scripts/loop_schematics.py |
 | spice | delay_line and sampler_array (typed out by scripts/), the top level luatapline (hand-written) |
+| layout | the Magic script of the drawn line and its tap wiring measurement |
+| crossings | the configuration of the crossing corners |
 | rtl | tdc_logic and its co-simulation wrapper |
 | benches | ngspice decks, one a bench |
 | luatapline | measurements that the benches' post scripts run |
 | signoff | configuration, the locked limits copy and the pending list |
 | tb, tests | logic benches; unit tests and planted cases |
-| doc | design review and notes on design failures |
+| doc | design review, notes on design failures, crossing-run table, plots |
 
 ## 6 CPU time
 

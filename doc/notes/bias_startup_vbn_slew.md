@@ -48,4 +48,16 @@ unmet. The remaining time is the park level's own settling (VPARK parks 50 to 80
 followed by VBN's slew; a larger slew current or a VPARK that starts from its park level rather than
 from VDD are the next steps.
 
+## Third change
+
+A `signoff sim` run of bias_startup at ss_hot on the widened stack (2026-12-25, extracted line) gave
+185.5 ns after the 10 ns ramp. A scratch run of the same deck with V_CTRL saved showed VPARK parked
+about 80 ns after the ramp, but V_CTRL still 100 mV above it: the park switch (1 um n, 2 um p) fed
+C_LOOP's charge into VPARK through tens of kilohm at ss_hot, a time constant of about 60 ns. A scratch
+run of replica_bias alone also showed VBN rising at about 10 mV/ns through the start-up device. The
+park switch is now 4 um n and 8 um p, and the start-up device 8 um. The same scratch deck then had
+V_CTRL within 10 mV of VPARK 100 ns after the start and VBN within 1 % of its final value by about
+120 ns, and the bias_startup bench at ss_hot gave 96.7 ns (1 us ramp: 0 ns), `signoff sim`,
+2026-12-25. The other corners are given by the CI run in the README's results table.
+
 Runs: unless a paragraph names its run, the figures here are from schematic simulations (single-bench `signoff sim` runs and scratch decks) made on the design as it stood when this note was first committed (9e22969, 2026-12-25); where the README's CI run gives a figure of the same row, that run supersedes them. Paragraphs that name the CI run of 2026-12-25 take their figures from it.

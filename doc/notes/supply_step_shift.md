@@ -50,3 +50,24 @@ buffer adds about 5 ps. Holding the span would need V_CTRL to move about 1 mV mo
 50 mV step at tt (a line gain near 40 ns/V), or the cells' node capacitance to be referred to VDD.
 
 Runs: unless a paragraph names its run, the figures here are from schematic simulations (single-bench `signoff sim` runs and scratch decks) made on the design as it stood when this note was first committed (9e22969, 2026-12-25); where the README's CI run gives a figure of the same row, that run supersedes them. Paragraphs that name the CI run of 2026-12-25 take their figures from it.
+
+## After the stack and the replica amplifier were mended
+
+The held_swing bench (note on replica supply rejection) showed the cells' own steady shift fall from
+-0.95 % to -0.39 % at tt and from -3.38 % to -0.53 % at ss_cold. The supply_step bench at tt
+(`signoff sim`, 2026-12-25, extracted line) still gave 94.4 ps, but now as a transient: tap 16 moved
+-70 and -85 ps against REF on the first two REF edges after the step, then +25 ps, and settled within
+30 ns at -2 ps. Tap 0 moved by 19 ps on the first edge only.
+
+An open-loop run of the line with the swing held (the held_swing deck with every REF edge printed)
+shows the same transient without the DLL: the span is about 3 % short on the first edge after the
+step and recovers in about 4 ns, the replica loop's time constant. VBN jumps by about 2 mV at the
+step. The 21 line tails (W = 36 um) have their drains on the tail nodes, which follow VDD and V_CTRL
+up by 50 mV, and their gate-drain overlap (about 0.2 pF in all) couples that step into VBN's 5 pF.
+At about 46 ns/V of span sensitivity to VBN, 2 mV is 90 ps. Scratch runs of the supply_step deck with
+the step at 120 ns gave 85 ps as drawn, 83 ps with the replica amplifier's mirror gate tied to VDD
+by 0.3 pF, 83 ps with the amplifier pair's wells back at VDD, and 71 ps with 10 pF more on VBN, which
+also slowed the replica loop and left a longer tail after the step. None of these is adopted. Holding
+VBN against the tails' own drain coupling needs much more VBN capacitance with a replica loop fast
+enough to stay five times above the DLL, which is the same trade as the VBN jitter term (note on the
+jitter estimate). The row stays unmet.
