@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {converter_load.sch  biased copy of the diff2cmos input pair} 0 -620 0 0 0.4 0.4 {}
-T {A quarter of the cell current inverts the channel under whichever input is high, as in diff2cmos} 0 -580 0 0 0.25 0.25 {}
+T {A sixth of the cell current inverts the channel under whichever input is high, as in diff2cmos} 0 -580 0 0 0.25 0.25 {}
 C {ipin.sym} 40 -480 0 0 {name=p1 lab=INP}
 C {ipin.sym} 40 -450 0 0 {name=p2 lab=INN}
 C {ipin.sym} 40 -420 0 0 {name=p3 lab=VBN}
 C {iopin.sym} 40 -390 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 40 -360 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MT L=0.5 W=12 nf=3 mult=1 model=nfet_01v8 spiceprefix=X}
-T {tail, a quarter of the cell tail, enough for the pair's input capacitance} 140 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MT L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail, a sixth of the cell tail: enough to invert the pair's channel, and it keeps power at tt under 3.7 mW} 140 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=VBN}
 C {lab_pin.sym} 220 -170 0 0 {name=l3 lab=VSS}

@@ -16,13 +16,18 @@ ideal servo in place of the replica amplifier, gave the tail's VDS - VDSAT at th
 | 12, 2 | -16 mV | 4 mV | 28 mV |
 | 24, 4 | 59 mV | 87 mV | 117 mV |
 
-The tail is now 36 um (12 fingers, L = 0.5 um) and the pair 4 um, and every VBN-gated device is
-scaled with it so that its current is unchanged: the replica's tails, the converters' tails and
-sinks (36 um), the pump's bias, sink and buffer tail (18 um, half a cell), the converter copies
-(9 um, a quarter) and the park level's M1 and M2 (36 um). With 24 um the bench gave 42 mV at the
-ss_cold park, which is why the tail went to 36 um. The headroom bench at ss_cold then gave 88 mV on
-the schematic line and 65.5 mV on the extracted line (lock, the worst point), `signoff sim` of
-2026-12-25.
+The tail was first taken to 36 um with a 4 um pair, and every VBN-gated device was scaled with it so
+that its current is unchanged. That put the line at 4.35 mW at tt once the drawn wiring was simulated
+(the tdc waveforms of a clean-clone CI run of commit 2ac71a5, 2026-12-25, read by the tdc post
+script with its event placement check set aside, since that check failed the run), past the 3.7 mW row,
+because the pair's gate is a quarter of each tap's load. The pair went back to 2 um, which cut the
+stack headroom at the ss_cold park to 46.7 mV (headroom bench, extracted line), and the tail went to
+48 um (12 fingers, L = 0.5 um), which gave 84.6 mV there (`signoff sim`, 2026-12-25).
+
+The devices scaled with the tail are the replica's tails, the converters' tails and sinks and the
+amplifier's bias device (48 um), the park level's M1 and M2 (48 um), the converter copies (12 um, a
+quarter) and the pump's bias, sink and buffer tail (16 um, a third). The README's results table gives
+the CI figures of the final sizes.
 
 The replica's pair device is left out of the figure that the stack_headroom row judges. It copies a
 cell's on device, whose gate is at VDD and whose drain is at V_CTRL, and that device is in triode by
