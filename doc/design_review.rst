@@ -153,7 +153,7 @@ and reported the cases below.
    * - F4
      - moderate
      - Power at tt near or over 3.7 mW once the wiring and the wider pair are counted.
-     - Pair back to 2 um (a quarter of each tap's load), C_SC set again.
+     - Pair back to 2 um (a quarter of each tap's load), converter copies at a sixth of a cell current, C_SC set again.
      - See the README's results table.
    * - F5
      - moderate
@@ -235,9 +235,9 @@ this change unless the status names the README's results table.
    * - R12
      - serious
      - Line tails 43 to 61 mV into triode at the input crossing at ss_cold; the cells switch with a current the replica does not see.
-     - Pair 4 um, tail 36 um (12 fingers); every VBN-gated device scaled with it; the row stack_headroom leaves out the replica's pair device, which copies a switched on device and is in triode by design (the headroom row keeps it and stays open).
+     - Tail 48 um (12 fingers) with the pair at 2 um; every VBN-gated device scaled with it; the row stack_headroom leaves out the replica's pair device, which copies a switched on device and is in triode by design (the headroom row keeps it and stays open).
      - ``headroom`` at park and lock, every corner; ``held_swing`` open-loop run before and after (notes on tail headroom and on replica supply rejection).
-     - Met on the extracted line: stack headroom 53.9 mV at ss_cold (park), at least 228 mV elsewhere. Held-swing shift -0.53 % at ss_cold against -3.38 % before.
+     - stack_headroom met in the CI run that the README names; the headroom row stays open for the replica pair. Held-swing shift -0.53 % at ss_cold against -3.38 % before (36 um tails).
    * - R13
      - moderate
      - C_SC parked at about twice the lock current at tt.
@@ -261,7 +261,7 @@ this change unless the status names the README's results table.
      - The replica amplifier's tail had its gate at VSS, so its current followed VDD.
      - Tail mirrored from a VBN-gated device at two cell currents; mirror and tail widened and the pair put in its own well, which also mended its supply rejection.
      - ``bias_loop``, ``bias_startup``, ``held_swing``.
-     - Phase margin 74 to 83 degrees; bias start-up still missed (see the pending list).
+     - Phase margin 76 to 83 degrees; bias start-up 104.5 ns at ss_hot, still missed (see the pending list).
    * - R17
      - moderate
      - Tap 0 is the s2d cell's output; the converter pair carried a whole tail at W = 0.5 um.
@@ -277,7 +277,7 @@ this change unless the status names the README's results table.
    * - R19
      - moderate
      - Converter copies ran a 5 uA tail against the real converter's 55 uA.
-     - Copies have the converter's pair and a quarter of its tail current.
+     - Copies have the converter's pair and a sixth of its tail current.
      - ``line_inl`` prints step16_lsb.
      - See the README's results table.
    * - R20, R36
@@ -338,29 +338,21 @@ this change unless the status names the README's results table.
 5 Open points
 =============
 
-The following were found by runs after the reviews. All but the last are not yet mended; each stands
-in the pending list while it fails a row.
+The following stand in the pending list with their figures from the CI run that the README's results
+table names.
 
-4.1 Park range. The parked line spans 1.686 ns at ff_cold and 1.985 ns at tt against at least 2 ns,
-and 3.608 ns at ss_cold. The corner spread is wider than the row's window, because the line's tails
-leave saturation at the ss_cold park level (headroom -60.6 mV), which slows the parked line there.
-Mending the ss_cold headroom comes first; the capacitor ratio can then be set.
+5.1 Supply step. The cells' own steady shift with the swing held is now -0.4 to -0.5 % (-3.4 % at
+ss_cold before), but the line tails' gate-drain capacitance kicks VBN by about 2 mV at the step, and
+tap 16 moves by 80 to 95 ps over the next two REF cycles (finding F6, note on the supply step).
 
-4.2 Bias start-up. After a 10 ns supply ramp VPARK parks in 50 to 80 ns, and VBN then slews into 1.5 pF,
-139 to 211 ns in all (the note on VBN slew).
+5.2 Jitter. The cell estimate misses 2.5 ps at ss_hot, and the VBN term and the replica loop's
+bandwidth ratio miss their project rows. More cell current or capacitance lowers the cell term only
+against the power row, and no VBN capacitance and amplifier current found in the scratch study met
+0.8 ps with a bandwidth ratio of 5 within the power row (note on the jitter estimate).
 
-4.3 Supply step. The line runs 1.4 to 3.5 % faster after a 50 mV step with VDD - V_CTRL held, 52 to
-141 ps at tap 16 (the note on the supply step).
+5.3 Span over mismatch. Some line_inl samples settle 50 to 60 ps off 4 ns, past the line_span row.
+The converters' CMOS stages (about 570 ps of delay in small devices) and the pump's mirrors are the
+likely sources; their areas have not been raised yet.
 
-4.4 Static span offset over mismatch. The line_inl samples settle at 3.924 to 4.067 ns, from the
-mismatch of the converters, the PFD and the pump; no row judges it (the note on the line_inl lock test).
-
-4.5 First pairing at ss_cold. After release from the ss_cold park (3.61 ns) the line overshot to
-4.86 ns before it locked, 71 ns after release; the PFD's start gate needs FB to lead REF by more than
-the 0.39 ns that this park leaves (the loop_gain bench needed a phase error of more than 0.7 ns there).
-
-4.6 PFD flip-flop clear. In the first line_inl run 12 of 20 samples gave no figure; the two examined
-had run away because the PFD's self-timed reset ended before the DN flip-flop's master had been
-cleared. Each latch node is now forced directly during
-a clear (the note on the PFD flip-flop clear); this lengthened the longest reset pulse to 305.7 ps at
-ss_cold, past the project's 300 ps row.
+5.4 The headroom row keeps the replica's pair device, which copies a switched on device and is in
+triode by design (note on tail headroom). The stack_headroom row judges the rest.
