@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, column, crossings, read_table
+from .waveform import MeasureError, report, column, crossings, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -316,7 +316,8 @@ def main(argv):
     argv = [word for word in argv if word != "--figures"]
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")).resolve()
     netlist = os.environ.get("SIGNOFF_NETLIST", str(folder / "cells.spice"))
-    try:
+
+    def measure():
         if again:
             log = folder / "jitter_noise.log"
             if not log.is_file():
@@ -328,12 +329,9 @@ def main(argv):
                 raise MeasureError("SIGNOFF_HEADER is not set, so there is no corner to simulate")
             values = simulate(folder, header, netlist)
         values.update(figures(folder, netlist))
-    except MeasureError as error:
-        print(f"jitter: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return values
+
+    return report("jitter", measure)
 
 
 if __name__ == "__main__":

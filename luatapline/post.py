@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .waveform import MeasureError, column, crossings, read_table
+from .waveform import MeasureError, report, column, crossings, read_table
 
 INTERVAL_BITS = 12
 
@@ -167,14 +167,7 @@ def main(argv):
         print(f"usage: python3 -m luatapline.post {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
         return 2
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = BENCHES[argv[0]](folder)
-    except MeasureError as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(argv[0], lambda: BENCHES[argv[0]](folder))
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasureError, column, crossings, read_table
+from .waveform import MeasureError, report, column, crossings, read_table
 
 PERIOD = 4e-9
 TAPS = ("tap0", "tap4", "tap8", "tap12", "tap16")
@@ -123,14 +123,7 @@ def power_up(folder):
 
 def main(argv):
     folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = power_up(folder)
-    except MeasureError as error:
-        print(f"power_up: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("power_up", lambda: power_up(folder))
 
 
 if __name__ == "__main__":

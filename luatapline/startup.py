@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import figures
-from .waveform import MeasureError, column, read_table
+from .waveform import MeasureError, report, column, read_table
 
 # Window at the end of the live run that gives the settled value
 SETTLED_WINDOW = 100e-9
@@ -84,14 +84,7 @@ def main(argv):
         print(f"usage: python3 -m luatapline.startup {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
         return 2
     folder = Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        values = BENCHES[argv[0]](folder)
-    except MeasureError as error:
-        print(f"{argv[0]}: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report(argv[0], lambda: BENCHES[argv[0]](folder))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 """Read the tables that the benches write and find edge times in them."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -64,3 +65,15 @@ def crossings(time, value, level=0.0, edge="rise"):
 def level_at(time, value, when):
     """Value at the given times, linearly interpolated."""
     return np.interp(when, time, value)
+
+
+def report(bench, measure):
+    """Print a bench's figures as name = value, or its MeasureError; return the exit status."""
+    try:
+        values = measure()
+    except MeasureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -59,7 +59,7 @@ park switch is now 4 um n and 8 um p, and the start-up device 8 um. The same scr
 V_CTRL within 10 mV of VPARK 100 ns after the start and VBN within 1 % of its final value by about
 120 ns, and the bias_startup bench at ss_hot gave 96.7 ns (1 us ramp: 0 ns), `signoff sim`,
 2026-12-25. The tails then went from 36 to 48 um for headroom at the ss_cold park, which adds to
-VBN's capacitance, and the CI run of commit f414cfb gave 104.5 ns at ss_hot (68.0 ns at tt, 76.5 ns at
-ss_cold, 61.5 ns at ff_cold). The row stays open.
+VBN's capacitance, and the CI run of commit f414cfb gave 104.5 ns at ss_hot (77.5 ns at tt, 76.5 ns at
+ss_cold, 68.0 ns at ff_cold). The row stays open.
 
 Runs: unless a paragraph names its run, the figures here are from schematic simulations (single-bench `signoff sim` runs and scratch decks) made on the design as it stood when this note was first committed (9e22969, 2026-12-25); where the README's CI run gives a figure of the same row, that run supersedes them. Paragraphs that name the CI run of 2026-12-25 take their figures from it.
