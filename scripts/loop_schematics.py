@@ -73,12 +73,14 @@ def passgate(name, a, y, on, off, wn=0.5, wp=1.0, why="p twice n for even on-res
     return [nfet(f"{name}N", y, on, a, w=wn, note=why), pfet(f"{name}P", y, off, a, w=wp, note=why)]
 
 
-def flop(name, d, clock, q, clear=None, clear_bar=None, preset=None, preset_bar=None):
+def flop(name, d, clock, q, clear=None, clear_bar=None, preset=None, preset_bar=None, force=True):
     """Static master-slave flip-flop on the rising clock edge, with asynchronous clear or preset.
 
     The master's gate forces the value that the slave shows after the clear or preset is released,
-    so a release while the clock is high leaves Q alone. A device on each latch node forces that
-    node as well, so the latches hold the cleared value however short the clear is.
+    so a release while the clock is high leaves Q alone. With force, a device on each latch node
+    forces that node as well, so the latches hold the cleared value however short the clear is.
+    Those devices fight the input passgate while the clear is held, so a flip-flop whose clear
+    lasts many cycles goes without them.
     """
     n = name
     devices = inverter(f"{n}CI", clock, f"{n}_ckb") + inverter(f"{n}CB", f"{n}_ckb", f"{n}_ck")
@@ -99,12 +101,12 @@ def flop(name, d, clock, q, clear=None, clear_bar=None, preset=None, preset_bar=
 
     # Both latches are also forced directly, so a short self-timed clear (the PFD's
     # reset pulse) leaves them in the cleared state without racing their own loops.
-    if clear:
+    if force and clear:
         devices += [
             nfet(f"{n}KM", f"{n}_m1", clear, "VSS", w=0.5, note="master to 0 while clear is high"),
             pfet(f"{n}KS", f"{n}_s1", clear_bar, "VDD", w=1.0, note="slave to 1 while clear is high"),
         ]
-    else:
+    elif force:
         devices += [
             pfet(f"{n}KM", f"{n}_m1", preset_bar, "VDD", w=1.0, note="master to 1 while preset is high"),
             nfet(f"{n}KS", f"{n}_s1", preset, "VSS", w=0.5, note="slave to 0 while preset is high"),
@@ -292,11 +294,16 @@ def park_devices(gate="g", output="g", sense="y"):
     devices = inverter("IRST", "RST", "rstb")
     g, y = gate, sense
 
-    # cell load copy
+    # cell load copy, twice over
+    # Two load copies at twice I_PARK give VPARK the same level at twice the
+    # conductance, which halves the settling of C_LOOP and CPK after a supply
+    # ramp. M1 draws only while RST is high.
     devices += [
         pfet("MLD1", "VPARK", "VPARK", "VDD", w=4, l=0.15, nf=2, note="load diode, as in the cell"),
         pfet("MLD2", "VPARK", "VPARK", "VDD", w=4, l=0.15, nf=2, note="load bias half"),
-        nfet("M1", "VPARK", g, "VSS", w=48, l=0.5, nf=12, note="I_PARK; a cell tail, so g stays within the amplifier's swing at ss_cold"),
+        pfet("MLD3", "VPARK", "VPARK", "VDD", w=4, l=0.15, nf=2, note="second copy, diode"),
+        pfet("MLD4", "VPARK", "VPARK", "VDD", w=4, l=0.15, nf=2, note="second copy, bias half"),
+        nfet("M1", "VPARK", g, "VSS", w=96, l=0.5, nf=24, note="2 I_PARK, two cell tails, so g stays within the amplifier's swing at ss_cold"),
         mim("CPK", "VPARK", "VDD", w=22, l=22, note="VPARK to VDD, as C_LOOP"),
     ]
 
@@ -325,7 +332,7 @@ def park_devices(gate="g", output="g", sense="y"):
     devices += passgate("TSY", "x", y, "tgn", "tgp", wn=16, wp=16,
                         why="moves C_SC's charge to y, settled in half a period at ss_cold")
     devices += [
-        nfet("M2", y, g, "VSS", w=48, l=0.5, nf=12, note="copy of M1"),
+        nfet("M2", y, g, "VSS", w=48, l=0.5, nf=12, note="half of M1, a cell tail"),
         mim("CY", y, "VSS", w=20, l=20, note="smooths the switched charge on y"),
         mim("CC", y, g, w=20, l=20, note="Miller capacitor around M2"),
     ]
@@ -358,7 +365,7 @@ def park_devices(gate="g", output="g", sense="y"):
 def park_bias():
     devices = park_devices()
     notes = [
-        "VPARK: one cell load carrying I_PARK = C_SC f_REF (VDD - VPARK)",
+        "VPARK: each cell load copy carries I_PARK = C_SC f_REF (VDD - VPARK)",
         "the amplifier sets M1 and M2 so that the sense node y equals VPARK",
         "MSP lifts g while the sense node sits near VDD and the pair is cut off",
     ]
@@ -380,12 +387,15 @@ def reset_stretch():
     devices += nand2("GC", "rq", "PARKED", "countb") + inverter("ICN", "countb", "count")
 
     # REF cycles since the line parked
+    # The count stays cleared through lock, so its flip-flops have no forcing
+    # devices, which fought the open input passgates, about 230 uA in all.
     clock = "REF"
     for k in range(COUNT_BITS):
-        devices += flop(f"C{k}", f"cb{k}", clock, f"c{k}", clear="countb", clear_bar="count")
+        devices += flop(f"C{k}", f"cb{k}", clock, f"c{k}", clear="countb", clear_bar="count", force=False)
         devices += inverter(f"IC{k}", f"c{k}", f"cb{k}")
         clock = f"cb{k}"
-    devices += flop("FDN", "VDD", f"c{COUNT_BITS - 1}", "done", clear="countb", clear_bar="count")
+    devices += flop("FDN", "VDD", f"c{COUNT_BITS - 1}", "done", clear="countb", clear_bar="count",
+                    force=False)
 
     # release on REF, two stages
     # The count is cleared while RSTI is low, so done falls again after the
@@ -425,9 +435,15 @@ def park_detect():
     # since at power-up they start there and the copies stay off while
     # VPARK and V_CTRL ride near VDD. VPARK carries about 50 mV of ripple
     # from C_SC, which would trip the comparator on its peaks without CSN.
-    devices += [pfet(f"MB{k}", "nb", "VPARK", "VDD", w=1, l=0.15, note="load copy at VPARK, unit finger")
+    # Once parked and released the detector has nothing to judge until RST
+    # rises again, so MEN cuts its supply: about 120 uA, 0.2 mW of the
+    # locked power. sense then falls, seen falls, and the latch holds.
+    devices += nand2("GE", "rstb", "PARKED", "enb") + inverter("IE", "enb", "off")
+    devices += [pfet("MEN", "vsw", "off", "VDD", w=4, l=0.15, nf=2,
+                     note="supply switch, a few mV at 120 uA; both copies share it, so it adds no offset")]
+    devices += [pfet(f"MB{k}", "nb", "VPARK", "vsw", w=1, l=0.15, note="load copy at VPARK, unit finger")
                 for k in range(PARK_UNITS)]
-    devices += [pfet(f"MA{k}", "sense", "VCTRL", "VDD", w=1, l=0.15, note="load copy at V_CTRL, three units more")
+    devices += [pfet(f"MA{k}", "sense", "VCTRL", "vsw", w=1, l=0.15, note="load copy at V_CTRL, three units more")
                 for k in range(PARK_UNITS + 3)]
     devices += [
         nfet("MNA", "nb", "nb", "VSS", w=10, l=1, nf=20, note="mirror, 20 like fingers"),
@@ -439,8 +455,8 @@ def park_detect():
     # line biased, VBN above an nfet threshold
     devices += [
         nfet("MV", "vd", "VBN", "VSS", w=6, l=0.5, nf=2, note="tail copy, on once VBN is alive"),
-        pfet("MVD", "vd", "vd", "VDD", w=1, l=0.5, note="diode"),
-        pfet("MVO", "alive", "vd", "VDD", w=4, l=0.5, nf=4, note="four times MV's current"),
+        pfet("MVD", "vd", "vd", "vsw", w=1, l=0.5, note="diode"),
+        pfet("MVO", "alive", "vd", "vsw", w=4, l=0.5, nf=4, note="four times MV's current"),
         nfet("MVL", "alive", "VDD", "VSS", w=0.42, l=8, note="least current, far above MV's leakage"),
     ]
     devices += nand2("GS", "sense", "alive", "seenb") + inverter("IS", "seenb", "seen")
