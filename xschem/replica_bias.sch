@@ -60,12 +60,12 @@ C {lab_pin.sym} 780 400 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 820 430 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l38 lab=VSS}
 T {tail equal to the cell tail} 740 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MAT L=0.5 W=64 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MAT L=0.5 W=128 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -70 0 0 {name=l39 lab=ATAIL}
 C {lab_pin.sym} 1280 -100 0 0 {name=l40 lab=ABIAS}
 C {lab_pin.sym} 1320 -130 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 1320 -100 0 0 {name=l42 lab=VDD}
-T {twice MAD, so the amplifier runs at two cell currents; L=0.5 and wide for a low VSDAT, which keeps its supply rejection} 1240 -160 0 0 0.2 0.2 {}
+T {four times MAD, so the amplifier runs at four cell currents, which holds VBN against the tails' drain coupling at a supply step; L=0.5 and wide for a low VSDAT, which keeps its supply rejection} 1240 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 100 0 0 {name=MAR L=0.15 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 0 {name=l43 lab=AMIR}
 C {lab_pin.sym} 1180 100 0 0 {name=l44 lab=VREP}
@@ -78,13 +78,13 @@ C {lab_pin.sym} 1380 100 0 0 {name=l48 lab=VCTRL}
 C {lab_pin.sym} 1420 70 0 0 {name=l49 lab=ATAIL}
 C {lab_pin.sym} 1420 100 0 0 {name=l50 lab=ATAIL}
 T {pair at V_CTRL} 1340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MAM L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MAM L=1 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l51 lab=AMIR}
 C {lab_pin.sym} 1180 300 0 0 {name=l52 lab=AMIR}
 C {lab_pin.sym} 1220 330 0 0 {name=l53 lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l54 lab=VSS}
 T {mirror diode, long for gain; wide so its VGS sits at VBN and the systematic offset stays under 5 mV} 1140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MAO L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MAO L=1 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 270 0 0 {name=l55 lab=VBN}
 C {lab_pin.sym} 1380 300 0 0 {name=l56 lab=AMIR}
 C {lab_pin.sym} 1420 330 0 0 {name=l57 lab=VSS}

@@ -63,3 +63,18 @@ VBN's capacitance, and the CI run of commit f414cfb gave 104.5 ns at ss_hot (77.
 ss_cold, 68.0 ns at ff_cold). The row stays open.
 
 Runs: unless a paragraph names its run, the figures here are from schematic simulations (single-bench `signoff sim` runs and scratch decks) made on the design as it stood when this note was first committed (9e22969, 2026-12-25); where the README's CI run gives a figure of the same row, that run supersedes them. Paragraphs that name the CI run of 2026-12-25 take their figures from it.
+
+## Fourth change: two park load copies
+
+A scratch copy of the bias_startup deck at ss_hot (10 ns ramp, f414cfb's cells, 2026-12-25) with V_CTRL
+saved showed the last 40 ns spent on the park level's own settling: VPARK was 120 mV from its final
+value 50 ns after the ramp and approached it with a time constant of about 17 ns, which is C_LOOP and
+CPK (3 pF) against the conductance of park_bias's one cell-load copy, while V_CTRL and VBN followed
+within a few nanoseconds. park_bias now has two load copies carrying twice I_PARK, M1 twice as wide,
+and M2 and the switched capacitor as before, so VPARK keeps its level at twice the conductance. M1
+draws only while RST is high. The same scratch deck gave VBN within 1 % 84 ns after the start of the
+ramp, against 114 ns, and VPARK moved by 0.3 mV. A `signoff sim` run of bias_startup at ss_hot
+(2026-12-25) then gave 73.9 ns after the 10 ns ramp and 0 ns after the 1 us ramp. The park_loop
+bench at all four corners (`signoff sim`, 2026-12-25) gave a phase margin of 70.3 to 80.1 degrees,
+against 73.9 to 82.0 before, and a park start of 24.6 to 54.0 ns. The README's CI run gives the
+figures of the final design.
