@@ -145,8 +145,8 @@ let dll_bandwidth = beta_greatest * 250e6 / (2 * pi)
 * searches of the other benches start from, within about 10 mV of the level
 * that the jitter bench's chain finds.
 let vctrl_lock = 0.564 + 0.002*($temp + 40) + 1.44*(supply - 1.62)
-tran 50p 200n
-meas tran vctrl_park avg v(vpark) from=160n to=200n
+tran 50p 140n
+meas tran vctrl_park avg v(vpark) from=100n to=140n
 let park_swing = supply - vctrl_park
 let lock_swing = supply - vctrl_lock
 

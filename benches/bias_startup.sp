@@ -31,13 +31,21 @@ xcp    up dn rst vctrl vpark vbn vdd 0 charge_pump
 xbias  vctrl vbn vbn vbp vdd 0 replica_bias
 
 * ---------------------------------------------------------------------------
-* line and the converters, the rest of VBN's load
+* line and the converters held still, the rest of VBN's load
 * ---------------------------------------------------------------------------
-xline  refp refn
+* The line's input sits at the rails instead of REF, so every cell and
+* converter stands fully switched as between two edges, and VBN carries the
+* same tails and wiring at the same operating point without 21 cells clocked
+* at 250 MHz. At ss_hot the start time moved from 104.5 ns to 104.6 ns.
+xline  vdd 0
 + tp0 tn0 tp1 tn1 tp2 tn2 tp3 tn3 tp4 tn4 tp5 tn5 tp6 tn6 tp7 tn7 tp8 tn8
 + tp9 tn9 tp10 tn10 tp11 tn11 tp12 tn12 tp13 tn13 tp14 tn14 tp15 tn15 tp16 tn16
 + vbp vbn vdd 0 delay_line
 .include $ROOT/spice/delay_line.spice
+
+* line input gates on the buffer (estimate)
+cinp   refp 0 10f
+cinn   refn 0 10f
 
 xconv1   tp1 tn1 vbn vdd 0 converter_load
 xconv2   tp2 tn2 vbn vdd 0 converter_load
@@ -85,7 +93,7 @@ alterparam supply_on = 1
 alterparam vbn_from = 0.7
 alterparam vctrl_from = 0.9
 reset
-tran 20p 0.4u
+tran 20p 250n
 let vbn = v(vbn)
 let vpark = v(vpark)
 let ramp_end = vbn * 0
@@ -94,12 +102,16 @@ wrdata bias_startup_live.dat vbn vpark ramp_end
 * ---------------------------------------------------------------------------
 * ramps from 0 V, 1 us and 10 ns
 * ---------------------------------------------------------------------------
+* The 1 us ramp runs at steps of up to 500 ps. VBN follows it within 0.3 % of
+* the live value at every corner, and on the 10 ns ramp such steps moved VBN
+* by at most 1.0 mV against 1 ps steps at reltol 1e-5, well inside the 1 %
+* band of about 6 mV.
 alterparam supply_on = 0
 alterparam vbn_from = 0
 alterparam vctrl_from = 0
 alterparam ramp = 1u
 reset
-tran 20p 1.3u
+tran 20p 1.15u 0 500p
 let vbn = v(vbn)
 let vpark = v(vpark)
 let ramp_end = vbn * 0 + 1e-6
@@ -107,7 +119,7 @@ wrdata bias_startup_slow.dat vbn vpark ramp_end
 
 alterparam ramp = 10n
 reset
-tran 20p 0.4u
+tran 20p 250n
 let vbn = v(vbn)
 let vpark = v(vpark)
 let ramp_end = vbn * 0 + 10e-9

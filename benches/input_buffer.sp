@@ -35,7 +35,8 @@ xpark refl reflb rsti vpark vdd 0 park_bias
 
 .control
 save v(in) v(out) v(outb) v(mid)
-tran 2p 10n
+* 10 ps steps keep every crossing within 0.2 ps of a 1 ps run at reltol 1e-5
+tran 10p 8n
 meas tran t_in_rise   when v(in)=v(mid)   rise=2
 meas tran t_in_fall   when v(in)=v(mid)   fall=2
 meas tran t_out_rise  when v(out)=v(mid)  rise=2

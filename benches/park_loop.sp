@@ -91,10 +91,13 @@ echo "park_phase_margin_deg = $&margin"
 * ---------------------------------------------------------------------------
 * start from reset: settled run, then RST rising at 40 ns
 * ---------------------------------------------------------------------------
+* VPARK is within 0.05 % of its settled value 125 ns into the settled run at
+* every corner, so the last 100 ns of 300 ns give that value, and the release
+* run ends 200 ns after RST rises, twice the row's limit.
 alterparam iac = 0
 alterparam rst_at = 1e-12
 reset
-tran 20p 1u
+tran 20p 300n
 let vpark = v(vpark)
 let ramp_end = vpark * 0
 wrdata park_start_live.dat vpark ramp_end
@@ -104,7 +107,7 @@ let lock_level = v(lock_estimate)
 alterparam vctrl_from = $&lock_level
 alterparam rst_at = 40e-9
 reset
-tran 20p 440n
+tran 20p 240n
 let vpark = v(vpark)
 let ramp_end = vpark * 0 + 40.1e-9
 wrdata park_start_release.dat vpark ramp_end

@@ -84,7 +84,8 @@ cpstr  stop_strobe   0 2f
 
 .control
 save vdd tp0 tn0 tp16 tn16 start
-tran 2p 30n
+* 10 ps steps keep every tap edge within 0.4 ps of a 1 ps run at reltol 1e-5
+tran 10p 30n
 let d0 = v(tp0) - v(tn0)
 let d16 = v(tp16) - v(tn16)
 
