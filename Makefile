@@ -49,17 +49,18 @@ layout-png: $(BUILD)/layout/delay_line.gds
 	$${PYTHON_EXE:-python3} scripts/layout_png.py $< doc/plots/delay_line_layout.png
 
 # Each block's shortest bench at the crossing corners, outside CI. Missed rows are recorded, not
-# fatal, so the table is written whatever the verdict.
+# fatal, so the table is written whatever the verdict. doc/crossing_runs.md is a written datasheet
+# that quotes these figures, so the target prints the table and leaves the document alone.
 CROSSING_BENCHES := input_buffer diff2cmos sampler event_buffer pfd_release charge_pump park_loop \
                     cp_buffer bias_loop held_swing headroom power_up
 CROSSING_CORNERS := ss_cold_high,ff_hot_low,ss_passives_low,ff_passives_high
+CROSSING_JOBS    ?= $(shell nproc)
 
 crossings: setup all
 	-signoff sim crossings/luatapline.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
-	  -j $$(nproc) --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
+	  -j $(CROSSING_JOBS) --out $(BUILD)/crossings > $(BUILD)/crossings.log 2>&1
 	@test -s $(BUILD)/crossings/spec/table.md || { echo "no crossing table (see $(BUILD)/crossings.log)"; exit 1; }
-	{ echo "<!-- Typed out by make crossings from $(BUILD)/crossings/spec/table.md; do not edit. -->"; \
-	  echo; cat $(BUILD)/crossings/spec/table.md; } > doc/crossing_runs.md
+	cat $(BUILD)/crossings/spec/table.md
 
 # Python packages the measurements and tests import
 setup:
