@@ -77,10 +77,12 @@ cpw15 pw15 0 2f
 * RST is low throughout. The reset stretcher starts released (both release
 * flip-flops clear) and the PFD as a reset leaves it (start gate shut, both
 * flip-flops clear), so the loop runs from the first REF edge instead of
-* parking for 32 cycles. V_CTRL starts at 0.950 V, a span of about 3.8 ns at
-* tt. That is short of every sample's lock, and FB leads REF by enough for the
-* start gate to open in time, so FB edge k pairs with REF edge k+1.
-.param vctrl_start = 0.950
+* parking for 32 cycles. V_CTRL starts at 0.935 V, a span of about 3.4 ns at
+* tt. That is short of every sample's lock (the 20 samples at tt lock between
+* 0.946 and 0.967 V), and FB leads REF by enough for the start gate to open in
+* time, so FB edge k pairs with REF edge k+1. The slowest sample settles
+* within 40 ps of its span in about 30 ns.
+.param vctrl_start = 0.935
 .ic v(xdut.vctrl)={vctrl_start}
 .ic v(rsti)=0 v(xdut.xstretch.rq)=0 v(xdut.xstretch.h1)=0 v(xdut.xstretch.hold)=0
 .ic v(xdut.xpfd.gate)=0 v(xdut.xpfd.gateb)={vdd} v(xdut.xpfd.qu)=0 v(xdut.xpfd.qd)=0
@@ -91,6 +93,9 @@ cpw15 pw15 0 2f
 * KLU, as this deck runs no noise analysis
 .options klu
 
+* A 12.5 ps maximum step keeps every tap within 1 ps of a run at reltol 1e-5
+* and 1 ps steps. Larger steps slow the cells, and no tolerance setting lets
+* the step control catch it.
 .control
 save rsti xdut.vctrl
 + xdut.tp0 xdut.tn0 xdut.tp1 xdut.tn1 xdut.tp2 xdut.tn2 xdut.tp3 xdut.tn3
@@ -98,7 +103,7 @@ save rsti xdut.vctrl
 + xdut.tp8 xdut.tn8 xdut.tp9 xdut.tn9 xdut.tp10 xdut.tn10 xdut.tp11 xdut.tn11
 + xdut.tp12 xdut.tn12 xdut.tp13 xdut.tn13 xdut.tp14 xdut.tn14 xdut.tp15 xdut.tn15
 + xdut.tp16 xdut.tn16
-tran 10p 120n 0 10p
+tran 12.5p 67n 0 12.5p
 rusage time
 
 let tap0  = v(xdut.tp0)  - v(xdut.tn0)
@@ -120,7 +125,7 @@ let tap15 = v(xdut.tp15) - v(xdut.tn15)
 let tap16 = v(xdut.tp16) - v(xdut.tn16)
 let reset = v(rsti)
 let vctrl = v(xdut.vctrl)
-let measure_from = 0*time + 80n
+let measure_from = 0*time + 44n
 set wr_singlescale
 set wr_vecnames
 wrdata line_inl.dat tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8

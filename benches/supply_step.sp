@@ -6,7 +6,7 @@
 * ---------------------------------------------------------------------------
 * VDD steps up by 50 mV at step_at and back down 40 cycles later, each edge
 * 200 ps long.
-.param step_at = 160n
+.param step_at = 100n
 .param hold = 160n
 vdd     vdd 0 pwl(0 {vdd} {step_at} {vdd} {step_at+200e-12} {vdd+0.05}
 +                {step_at+hold} {vdd+0.05} {step_at+hold+200e-12} {vdd})
@@ -82,10 +82,11 @@ cpw15 pw15 0 2f
 * RST is low throughout. The reset stretcher starts released (both release
 * flip-flops clear) and the PFD as a reset leaves it (start gate shut, both
 * flip-flops clear), so the loop runs from the first REF edge instead of
-* parking for 32 cycles. V_CTRL starts from an estimate of each corner's lock
-* that errs short (24 mV at tt, 39 mV at ff_cold), so FB edge k still pairs
-* with REF edge k+1. The step comes late because the pull-in rings for about
-* 200 ns.
+* parking for 32 cycles. V_CTRL starts 10 mV short of an estimate of each
+* corner's lock. The estimate alone lands up to 5 mV past the lock at tt,
+* ss_hot and ss_cold, where the loop first swings the line 0.8 to 1.5 ns long
+* and then rings for about 100 ns. From 6 to 14 mV short, FB edge k pairs with
+* REF edge k+1 and the span settles within 1 ps in about 55 ns.
 .param vctrl_start = 0.9
 .csparam supply = {vdd}
 .csparam step_time = {step_at}
@@ -99,14 +100,17 @@ cpw15 pw15 0 2f
 * KLU, as this deck runs no noise analysis
 .options klu
 
+* A 20 ps maximum step keeps the shift within 0.4 ps of a run at reltol 1e-5
+* and 1 ps steps, though tap 16 itself moves by 1.6 ps. At 30 ps the shift
+* moves by 2.6 ps.
 .control
-let start = 0.564 + 0.002*($temp + 40) + 1.44*(supply - 1.62)
+let start = 0.564 + 0.002*($temp + 40) + 1.44*(supply - 1.62) - 0.010
 alterparam vctrl_start = $&start
 reset
 echo "vctrl_start_v = $&start"
 
 save vdd ref_src xdut.tp0 xdut.tn0 xdut.tp16 xdut.tn16 xdut.vctrl xdut.vbn
-tran 20p 480n 0 20p
+tran 20p 420n 0 20p
 rusage time
 
 let ref = v(ref_src)

@@ -153,7 +153,8 @@ and reported the cases below.
    * - F4
      - moderate
      - Power at tt near or over 3.7 mW once the wiring and the wider pair are counted.
-     - Pair back to 2 um (a quarter of each tap's load), converter copies at a sixth of a cell current, C_SC set again.
+     - Pair back to 2 um (a quarter of each tap's load), converter copies at a sixth of a cell current, C_SC set again;
+       the reset stretcher's count without forcing devices and the park detector's supply cut once parked (note on line power).
      - See the README's results table.
    * - F5
      - moderate
@@ -165,8 +166,8 @@ and reported the cases below.
      - moderate
      - The tails' gate-drain capacitance kicks VBN by about 2 mV on a 50 mV supply step, worth 25 to
        115 ps of span for a period or two.
-     - None yet: holding VBN needs far more VBN capacitance with a faster replica loop.
-     - Seen in supply_step (note on the supply step); the row stays open.
+     - Replica amplifier at four cell currents, which takes the coupled charge out of VBN sooner (note on the supply step, third change).
+     - supply_step; the README's results table gives the figures, and the row stays open.
 
 3 Second review
 ===============
@@ -291,7 +292,8 @@ this change unless the status names the README's results table.
      - The VBN term was integrated from 1 MHz, and 15 to 30 pF on VBN would slow the replica loop below 5 times the DLL's bandwidth.
      - Integrated from the DLL bandwidth; row on the replica loop's bandwidth ratio.
      - ``jitter`` vbn term; ``bias_loop`` row ``bias_bandwidth``.
-     - Both missed at ss_hot (pending list); no sizing met 0.8 ps with a ratio of 5 within the power row.
+     - The ratio meets 5 at the four sign-off corners with the replica amplifier at four cell currents (4.18 at the
+       ff_hot_low crossing corner); the VBN term is missed (pending list).
    * - R22
      - moderate
      - input_buffer was loaded by the s2d cell alone.
@@ -343,16 +345,23 @@ table names.
 
 5.1 Supply step. The cells' own steady shift with the swing held is now -0.4 to -0.5 % (-3.4 % at
 ss_cold before), but the line tails' gate-drain capacitance kicks VBN by about 2 mV at the step, and
-tap 16 moves by 80 to 95 ps over the next two REF cycles (finding F6, note on the supply step).
+tap 16 moves over the next two REF cycles (finding F6, note on the supply step). The replica amplifier
+at four cell currents shortened that move from 129 to 90 ps at tt in a scratch run.
 
 5.2 Jitter. The cell estimate misses 2.5 ps at ss_hot, and the VBN term and the replica loop's
 bandwidth ratio miss their project rows. More cell current or capacitance lowers the cell term only
 against the power row, and no VBN capacitance and amplifier current found in the scratch study met
 0.8 ps with a bandwidth ratio of 5 within the power row (note on the jitter estimate).
 
-5.3 Span over mismatch. Some line_inl samples settle 50 to 60 ps off 4 ns, past the line_span row.
-The converters' CMOS stages (about 570 ps of delay in small devices) and the pump's mirrors are the
-likely sources; their areas have not been raised yet.
+5.3 Span over mismatch. Some line_inl samples settle 40 to 80 ps off 4 ns, past the line_span row.
+In the worst sample two thirds of the offset is the difference of the two converters' delays (about
+600 ps each), and larger converter devices made it worse (note on the span offset over mismatch).
 
 5.4 The headroom row keeps the replica's pair device, which copies a switched on device and is in
 triode by design (note on tail headroom). The stack_headroom row judges the rest.
+
+5.5 Crossing corners. The crossing runs ("luatapline crossing runs", section 5) found the benches' V_CTRL lock estimate,
+fitted on supply and temperature at the sign-off corners, up to 180 mV off at ss_cold_high and
+ss_passives_low, where seven runs gave no value; at each corner's own lock level every block worked,
+and the replica loop's bandwidth ratio was 4.18 at ff_hot_low (note on the lock estimate at the
+crossings, note on the replica bandwidth at ff_hot_low). Both stand in the pending list.

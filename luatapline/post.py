@@ -13,6 +13,7 @@ from . import figures
 from .waveform import MeasureError, report, column, crossings, read_table
 
 INTERVAL_BITS = 12
+SETTLED = 2e-12      # span spread allowed over the five cycles before the supply step
 
 
 def tdc(folder):
@@ -152,10 +153,18 @@ def supply_step(folder):
         raise MeasureError(f"the line is not locked within 40 ps when the supply steps at {step * 1e9:.4g} ns")
     before = span[done][-5:]
 
+    # The shift is taken against the delay just before the step, so the pull-in must be over by then.
+    if len(before) < 5:
+        raise MeasureError("fewer than five cycles before the supply step")
+    drift = float(np.ptp(before))
+    if drift > SETTLED:
+        raise MeasureError(f"the span still moves by {drift * 1e12:.3g} ps over the five cycles before the step")
+
     return {
         "shift_ps": figures.supply_shift(reference, tap16, step) * 1e12,
         "lock_ns": lock * 1e9,
         "span_ns": float(np.mean(before)) * 1e9,
+        "drift_ps": drift * 1e12,
     }
 
 

@@ -113,12 +113,15 @@ def test_line_missing_table_fails(tmp_path):
 # ---------------------------------------------------------------------------
 # supply_step
 # ---------------------------------------------------------------------------
-def write_step(folder, move, tap16_span=PERIOD, step_at=60e-9, end=120e-9):
-    """REF from 1 ns; tap 0 follows it by 0.4 ns and tap 16 by the span, moved by move after the step."""
+def write_step(folder, move, tap16_span=PERIOD, step_at=60e-9, end=120e-9, creep=0.0):
+    """REF from 1 ns; tap 0 follows it by 0.4 ns and tap 16 by the span, moved by move after the step.
+
+    With creep, tap 16's delay still grows by that many seconds per second up to the step.
+    """
     time = np.arange(0, end, STEP)
     ref_delay, tap0_delay = 1e-9, 1.4e-9
     # the move starts mid-cycle, away from every crossing
-    moved = np.where(time < step_at + PERIOD / 8, 0.0, move)
+    moved = np.where(time < step_at + PERIOD / 8, creep * np.minimum(time - step_at, 0.0), move)
     columns = {
         "time": time,
         "vdd": np.where(time < step_at, 1.8, 1.85),
@@ -137,6 +140,7 @@ def test_step_known_answer_both_signs(tmp_path, move):
     assert values["shift_ps"] == pytest.approx(abs(move) * 1e12, abs=0.01)
     assert values["span_ns"] == pytest.approx(4.0, abs=1e-4)
     assert values["lock_ns"] == 0.0
+    assert values["drift_ps"] == pytest.approx(0.0, abs=0.01)
 
 
 def test_step_lock_ignores_the_edge_across_the_step(tmp_path):
@@ -150,6 +154,19 @@ def test_step_not_locked_fails(tmp_path):
     write_step(tmp_path, 10e-12, tap16_span=4.05e-9)
     with pytest.raises(MeasureError, match="not locked"):
         post.supply_step(tmp_path)
+
+
+def test_step_still_settling_fails(tmp_path):
+    # 4 ps over the five cycles before the step, well inside the 40 ps lock window
+    write_step(tmp_path, 10e-12, creep=0.25e-3)
+    with pytest.raises(MeasureError, match="still moves by 4"):
+        post.supply_step(tmp_path)
+
+
+def test_step_slight_creep_is_measured(tmp_path):
+    write_step(tmp_path, 30e-12, creep=0.0625e-3)
+    values = post.supply_step(tmp_path)
+    assert values["drift_ps"] == pytest.approx(1.0, abs=0.05)
 
 
 def test_step_garbled_table_fails(tmp_path):

@@ -119,7 +119,7 @@ Two commands set up and run everything on a fresh machine with the tools listed 
 |---|---|
 | `make tdc` | installs the Python packages, builds the netlists and the logic image, runs the whole TDC at tt and prints its figures |
 | `make check` | the same set-up, the unit tests, then `signoff run` on every configuration in signoff/ (the whole IP, and the drawn line's DRC, LVS and extraction) and the open items in signoff/pending |
-| `make crossings` | each block's shortest bench at the crossing corners (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors), outside CI; writes doc/crossing_runs.md |
+| `make crossings` | each block's shortest bench at the crossing corners (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors), outside CI; prints the crossing table, whose figures doc/crossing_runs.md records |
 | `make layout-png` | the picture of the drawn line in doc/plots |
 
 `.ci/run` installs the system packages and calls `make check`. Only a run whose last line is
