@@ -337,31 +337,103 @@ this change unless the status names the README's results table.
      - ``headroom`` at park, every corner.
      - Met with R12.
 
-5 Open points
+5 Review of the power, start-up and supply-step changes
+=======================================================
+
+Four changes were made for the power, bias start-up and supply-step rows: the park detector's
+supply is cut once PARKED is latched and RST is low; the reset stretcher's count flip-flops lost
+their forcing devices; park_bias has two load copies at twice I_PARK; and the replica amplifier runs
+at four cell currents. The replica bias now draws about six times the plan's 0.06 mA. A fresh
+reviewer, given only the specification, the plan and a list of these changes with the currents of a
+whole-IP run, worked them through by hand and reported the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix or reason for none
+     - Status
+   * - G1
+     - serious
+     - The supply-step row is still missed; a faster amplifier shortens the VBN error but cannot
+       remove the coupled charge.
+     - More VBN capacitance with amplifier current to keep the bandwidth ratio, against the power row.
+     - Open, in the pending list with the supply_step figures.
+   * - G2
+     - moderate
+     - The block currents listed for the review add to 3.64 mW, not the 3.42 mW of the tdc run quoted.
+     - The block currents came from a power_up copy before the amplifier change, and tdc measures
+       its own, lighter loads.
+     - power_mw of the README's CI run is the figure; the note on line power gives the block table.
+   * - G3
+     - serious
+     - park_bias gated by the RST pin would let its load copies pull C_LOOP toward VDD during a short RST.
+     - None needed: park_bias and M1's gate take RSTI at the top level (as F1).
+     - rst_pulse (3 ns pulse from lock) and power_up (20 ns RST) at every corner.
+   * - G4
+     - moderate
+     - After a second RST from lock the detector may see V_CTRL at VPARK before VPARK has settled.
+     - The count of 32 REF cycles follows PARKED, and the park switch stays closed through it.
+     - rst_pulse relocks to one period at every corner; the park level at RSTI's release is not
+       printed by that bench.
+   * - G5
+     - moderate
+     - With the detector's supply cut, its nodes could float, its V_CTRL copies change V_CTRL's
+       capacitance, and reopening could kick V_CTRL.
+     - sense and alive keep their always-on pull-downs, so they sit at 0 V. The supply is cut when RST
+       falls, at least 32 REF cycles before RSTI releases the park switch, so a kick meets VPARK's drive.
+       The V_CTRL copies are about 12 fF of gate.
+     - power_up at every corner; supply_step includes park_detect.
+   * - G6
+     - moderate
+     - The amplifier pair at twice the current needs more VSG, which costs its tail headroom; the
+       ratio misses 5 at the ff_hot_low crossing corner.
+     - Headroom judged by stack_headroom, which includes the amplifier pair and tail.
+     - stack_headroom in the README's CI run; the crossing case is in the pending list.
+   * - G7
+     - moderate
+     - M1 at twice the width doubles the negative capacitance on VPARK and moves VPARK's pole toward
+       the park amplifier's unity-gain frequency.
+     - None needed if the margin holds.
+     - park_loop: 70.3 to 80.1 degrees at the four corners (`signoff sim`, 2026-12-25), 72.0 to 78.6
+       at the crossing corners ("luatapline crossing runs").
+   * - G8
+     - minor
+     - The count's clear must act in the forward path, and a short clear on a second RST must still
+       clear it.
+     - The clear gates are the master's NAND and the slave's NOR, both in the forward path; the
+       count's clear follows RSTI and PARKED, which stay through the reset.
+     - rst_pulse and power_up at every corner.
+
+6 Open points
 =============
 
 The following stand in the pending list with their figures from the CI run that the README's results
 table names.
 
-5.1 Supply step. The cells' own steady shift with the swing held is now -0.4 to -0.5 % (-3.4 % at
+6.1 Supply step. The cells' own steady shift with the swing held is now -0.4 to -0.5 % (-3.4 % at
 ss_cold before), but the line tails' gate-drain capacitance kicks VBN by about 2 mV at the step, and
 tap 16 moves over the next two REF cycles (finding F6, note on the supply step). The replica amplifier
 at four cell currents shortened that move from 129 to 90 ps at tt in a scratch run.
 
-5.2 Jitter. The cell estimate misses 2.5 ps at ss_hot, and the VBN term and the replica loop's
+6.2 Jitter. The cell estimate misses 2.5 ps at ss_hot, and the VBN term and the replica loop's
 bandwidth ratio miss their project rows. More cell current or capacitance lowers the cell term only
 against the power row, and no VBN capacitance and amplifier current found in the scratch study met
 0.8 ps with a bandwidth ratio of 5 within the power row (note on the jitter estimate).
 
-5.3 Span over mismatch. Some line_inl samples settle 40 to 80 ps off 4 ns, past the line_span row.
+6.3 Span over mismatch. Some line_inl samples settle 40 to 80 ps off 4 ns, past the line_span row.
 In the worst sample two thirds of the offset is the difference of the two converters' delays (about
 600 ps each), and larger converter devices made it worse (note on the span offset over mismatch).
 
-5.4 The headroom row keeps the replica's pair device, which copies a switched on device and is in
+6.4 The headroom row keeps the replica's pair device, which copies a switched on device and is in
 triode by design (note on tail headroom). The stack_headroom row judges the rest.
 
-5.5 Crossing corners. The crossing runs ("luatapline crossing runs", section 5) found the benches' V_CTRL lock estimate,
+6.5 Crossing corners. The crossing runs ("luatapline crossing runs", section 5) found the benches' V_CTRL lock estimate,
 fitted on supply and temperature at the sign-off corners, up to 180 mV off at ss_cold_high and
 ss_passives_low, where seven runs gave no value; at each corner's own lock level every block worked,
 and the replica loop's bandwidth ratio was 4.18 at ff_hot_low (note on the lock estimate at the
 crossings, note on the replica bandwidth at ff_hot_low). Both stand in the pending list.
+

@@ -40,35 +40,33 @@ Every bench that includes the line simulates that extraction (capacitance only).
 ## 2 Results
 
 The table below is signoff's spec/table.md from the CI run of 2026-12-25 on a clean clone of commit
-f414cfb (`.ci/run` with an empty HOME, 8 cores). Worst is the worst corner's value, Where that corner,
-and Least and Greatest the range over the corners or the 20 mismatch samples. signoff prints "on the
-schematic" for every row, since every block but the line is a schematic. Every bench that includes the
-delay line simulates the drawn line's extraction (capacitance only): tdc, line_inl, supply_step,
-headroom, loop_gain, rst_pulse, power_up, bias_startup, bias_loop, input_buffer, tap_loading and the
-VBN part of jitter. The jitter bench's chain of single cells is a schematic with the drawn line's tap
-wiring added. Rows that are
-missed stand in signoff/pending with their reasons. That run ended in SIGNOFF FAIL because the pending
-list did not yet hold them; the present list was written from that run's report to hold every missed
-item, and the commits after f414cfb change only documents and that list. Nothing here is signed off.
+994e25a (`.ci/run` with an empty HOME, 8 cores), which ended in SIGNOFF OPEN: every failing item stands
+in signoff/pending. Worst is the worst corner's value, Where that corner, and Least and Greatest the
+range over the corners or the 20 mismatch samples. signoff prints "on the schematic" for every row,
+since every block but the line is a schematic. Every bench that includes the delay line simulates the
+drawn line's extraction (capacitance only): tdc, line_inl, supply_step, headroom, loop_gain, rst_pulse,
+power_up, bias_startup, bias_loop, input_buffer, tap_loading and the VBN part of jitter. The jitter
+bench's chain of single cells is a schematic with the drawn line's tap wiring added. The commits after
+994e25a change only documents and the reasons in the pending list. Nothing here is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lock time from reset release | at most 400 | 47.715 | ns | ss_hot | 23.631 | 47.715 | met on the schematic |
-| Locked line delay in reference periods | at least 0.95, at most 1.05 | 1.0066 |  | ss_hot | 0.99494 | 1.0066 | met on the schematic |
-| Locked 16-tap span | at least 3.96, at most 4.04 | 4.0264 | ns | ss_hot | 3.9798 | 4.0264 | met on the schematic |
-| Line delay parked by reset | at least 2, at most 4 | 3.2955 | ns | ff_cold | 2.931 | 3.2955 | met on the schematic |
+| Lock time from reset release | at most 400 | 147.63 | ns | ff_cold | 31.656 | 147.63 | met on the schematic |
+| Locked line delay in reference periods | at least 0.95, at most 1.05 | 1.0064 |  | ss_hot | 0.99499 | 1.0064 | met on the schematic |
+| Locked 16-tap span | at least 3.96, at most 4.04 | 4.0258 | ns | ss_hot | 3.9799 | 4.0258 | met on the schematic |
+| Line delay parked by reset | at least 2, at most 4 | 3.3412 | ns | ff_cold | 2.9447 | 3.3412 | met on the schematic |
 | Worst coding error of eight intervals, 10 to 30 ns | at most 1.5 | 1 | LSB | ss_hot | 0.54002 | 1 | met on the schematic |
 | Intervals converted within 1.5 LSB, typical corner | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 | Intervals converted within 1.5 LSB | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
-| Analog power, locked, no intervals | at most 3.7 | 3.7585 | mW | tt | 3.7585 | 3.7585 | missed on the schematic |
-| Endpoint-fit tap INL, worst of 20 mismatch samples | at most 0.5 | 0.37896 | LSB | tt sample 4 | 0.17575 | 0.37896 | met on the schematic |
-| Endpoint-fit tap INL, stretch goal | at most 0.25 | 0.37896 | LSB | tt sample 4 | 0.17575 | 0.37896 | missed on the schematic (stretch) |
-| Tap DNL, worst of 20 mismatch samples | at most 0.35 | 0.22759 | LSB | tt sample 15 | 0.090868 | 0.22759 | met on the schematic |
-| Last-tap shift for a 50 mV supply step | at most 50 | 132.41 | ps | ff_cold | 120.05 | 132.41 | missed on the schematic |
-| Last-tap shift for a 50 mV supply step, stretch goal | at most 20 | 132.41 | ps | ff_cold | 120.05 | 132.41 | missed on the schematic (stretch) |
-| Line jitter, noise estimate summed over 16 cells | at most 2.5 | 3.2346 | ps | ss_hot | 3.2346 | 3.2346 | missed on the schematic |
-| Replica bias loop phase margin | at least 60 | 76.094 | deg | ss_cold | 76.094 | 83.379 | met on the schematic |
-| Replica bias start-up after the supply ramp | at most 100 | 104.49 | ns | ss_hot | 67.97 | 104.49 | missed on the schematic |
+| Analog power, locked, no intervals | at most 3.7 | 3.4213 | mW | tt | 3.4213 | 3.4213 | met on the schematic |
+| Endpoint-fit tap INL, worst of 20 mismatch samples | at most 0.5 | 0.44626 | LSB | tt sample 3 | 0.13912 | 0.44626 | met on the schematic |
+| Endpoint-fit tap INL, stretch goal | at most 0.25 | 0.44626 | LSB | tt sample 3 | 0.13912 | 0.44626 | missed on the schematic (stretch) |
+| Tap DNL, worst of 20 mismatch samples | at most 0.35 | 0.24614 | LSB | tt sample 17 | 0.10992 | 0.24614 | met on the schematic |
+| Last-tap shift for a 50 mV supply step | at most 50 | 90.212 | ps | ss_cold | 89.285 | 90.212 | missed on the schematic |
+| Last-tap shift for a 50 mV supply step, stretch goal | at most 20 | 90.212 | ps | ss_cold | 89.285 | 90.212 | missed on the schematic (stretch) |
+| Line jitter, noise estimate summed over 16 cells | at most 2.5 | 3.2371 | ps | ss_hot | 3.2371 | 3.2371 | missed on the schematic |
+| Replica bias loop phase margin | at least 60 | 69.962 | deg | ss_cold | 69.962 | 78.504 | met on the schematic |
+| Replica bias start-up after the supply ramp | at most 100 | 72.47 | ns | ss_hot | 43.13 | 72.47 | met on the schematic |
 | Worst tap delay difference, model against transistors | at most 5 |  | ps |  |  |  | not measured |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Results checked by the logic bench | at least 100 | 8800 |  | tt | 8800 | 8800 | met |
@@ -76,40 +74,42 @@ item, and the commits after f414cfb change only documents and that list. Nothing
 | Worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations | at most 0 |  |  |  |  |  | not measured |
-| Tap-0 converter delay less tap-16 converter delay at the PFD inputs, locked | at least -5, at most 5 | 4.0302 | ps | tt | -0.19692 | 4.0302 | met on the schematic |
-| Counter lag less the latest CAPTURE delay, the counter selection window | at least 0, at most 1 | 0.86733 | ns | ss_cold | 0.54533 | 0.86733 | met on the schematic |
-| Counter lag less the earliest CAPTURE delay, the counter selection window | at least 0, at most 1 | 0.8683 | ns | ss_cold | 0.5456 | 0.8683 | met on the schematic |
-| Skew between REF buffer outputs, worst edge | at most 5 | 4.204 | ps | ss_hot | 0.838 | 4.204 | met on the schematic |
+| Tap-0 converter delay less tap-16 converter delay at the PFD inputs, locked | at least -5, at most 5 | 4.2064 | ps | tt | -0.08721 | 4.2064 | met on the schematic |
+| Counter lag less the latest CAPTURE delay, the counter selection window | at least 0, at most 1 | 0.86963 | ns | ss_cold | 0.54488 | 0.86963 | met on the schematic |
+| Counter lag less the earliest CAPTURE delay, the counter selection window | at least 0, at most 1 | 0.87032 | ns | ss_cold | 0.545 | 0.87032 | met on the schematic |
+| Skew between REF buffer outputs, worst edge | at most 5 | 4.303 | ps | ff_cold | 0.865 | 4.303 | met on the schematic |
 | Releases, 5 FB leads of 0.4 to 2 ns by 7 phases, with a wrong, missing or skipped DN | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Least FB lead on REF that the start gate pairs right | at most 0.3 | 0.125 | ns | ss_hot | 0.1 | 0.125 | met on the schematic |
 | Shortest PFD reset pulse | at least 150 | 153.65 | ps | ff_cold | 153.65 | 294.21 | met on the schematic |
 | Longest PFD reset pulse | at most 300 | 295.07 | ps | ss_cold | 153.89 | 295.07 | met on the schematic |
-| Span at RSTI's release after power-up with a 20 ns RST, one period less the start gate's 0.3 ns | at most 3.7 | 3.3873 | ns | ff_cold | 2.9841 | 3.3873 | met on the schematic |
-| Line delay in reference periods 160 ns after that release | at least 0.95, at most 1.05 | 0.99258 |  | ff_cold | 0.99258 | 1.0064 | met on the schematic |
-| Span move on the REF edge after a clocked START array | at most 5 | 3.51 | ps | ss_hot | 0.27 | 3.51 | met on the schematic |
+| Span at RSTI's release after power-up with a 20 ns RST, one period less the start gate's 0.3 ns | at most 3.7 | 3.539 | ns | ff_cold | 3.0184 | 3.539 | met on the schematic |
+| Line delay in reference periods 160 ns after that release | at least 0.95, at most 1.05 | 0.99057 |  | ff_cold | 0.99057 | 1.0061 | met on the schematic |
+| Span move on the REF edge after a clocked START array | at most 5 | 2.61 | ps | ss_hot | 1.32 | 2.61 | met on the schematic |
 | Idle sampler input capacitance, stand-in against the sampler, worst level | at most 1 | 0.014394 | % | ss_hot | 0.011851 | 0.014394 | met on the schematic |
 | Outputs not cleared by reset, or a wrong conversion after it | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Interval through d_cosim against the value set by the deck | at least 0, at most 0 | 0 | LSB | tt | 0 | 0 | met |
-| Span jitter from the replica amplifier's noise on VBN, a .noise estimate | at most 0.8 | 3.4842 | ps | ss_hot | 3.4842 | 3.4842 | missed on the schematic |
-| Cell jitter plus the VBN term, a .noise estimate (the project's own limit) | at most 3.3 | 6.7188 | ps | ss_hot | 6.7188 | 6.7188 | missed on the schematic |
-| Seeded cell noise source against the cell's .noise density, worst over 1 to 10 GHz | at most 1 | 0.53599 | dB | ss_hot | 0.53599 | 0.53599 | met on the schematic |
-| Capacitance from VBN to VSS at 1 GHz, replica and tails | at least 1 | 6.0627 | pF | ss_hot | 6.0627 | 6.0627 | met on the schematic |
-| Replica loop unity-gain frequency over the highest DLL bandwidth, park and lock | at least 5 | 3.4271 |  | ss_hot | 3.4271 | 5.5611 | missed on the schematic |
-| Charge pump dummy-node buffer phase margin, park to lock | at least 60 | 91.584 | deg | ss_hot | 91.584 | 97.418 | met on the schematic |
-| Park level amplifier phase margin, averaged switched capacitor | at least 60 | 73.863 | deg | ff_cold | 73.863 | 82.023 | met on the schematic |
-| VPARK within 1 % of its settled value after RST rises, REF running | at most 100 | 49.45 | ns | ss_hot | 23.07 | 49.45 | met on the schematic |
-| Worst VDS - VDSAT at park and lock: line and replica tails, replica pair, OTA pair, pump sink and source, cell pairs at their input crossing | at least 50 | -91.028 | mV | ss_cold | -91.028 | 23.291 | missed on the schematic |
-| Worst VDS - VDSAT at park and lock of the devices meant to be saturated: the headroom row less the replica pair | at least 50 | 74.85 | mV | ss_cold | 74.85 | 473.92 | met on the schematic |
-| Loop gain per cycle, lower of park and lock | at least 0.1 | 0.16688 |  | ss_hot | 0.16688 | 0.36554 | met on the schematic |
-| Loop gain per cycle, higher of park and lock | at most 0.5 | 0.40591 |  | ff_cold | 0.19239 | 0.40591 | met on the schematic |
-| Line delay in reference periods after a 3 ns reset pulse from lock | at least 0.95, at most 1.05 | 1.0065 |  | ss_hot | 0.99567 | 1.0065 | met on the schematic |
-| Locked 16-tap span of each mismatch sample | at least 3.96, at most 4.04 | 4.0787 | ns | tt sample 1 | 3.9563 | 4.0787 | missed on the schematic |
+| Span jitter from the replica amplifier's noise on VBN, a .noise estimate | at most 0.8 | 4.2519 | ps | ss_hot | 4.2519 | 4.2519 | missed on the schematic |
+| Cell jitter plus the VBN term, a .noise estimate (the project's own limit) | at most 3.3 | 7.489 | ps | ss_hot | 7.489 | 7.489 | missed on the schematic |
+| Seeded cell noise source against the cell's .noise density, worst over 1 to 10 GHz | at most 1 | 0.536 | dB | ss_hot | 0.536 | 0.536 | met on the schematic |
+| Capacitance from VBN to VSS at 1 GHz, replica and tails | at least 1 | 6.0612 | pF | ss_hot | 6.0612 | 6.0612 | met on the schematic |
+| Replica loop unity-gain frequency over the highest DLL bandwidth, park and lock | at least 5 | 5.2802 |  | ss_hot | 5.2802 | 7.9963 | met on the schematic |
+| Charge pump dummy-node buffer phase margin, park to lock | at least 60 | 91.576 | deg | ss_hot | 91.576 | 97.414 | met on the schematic |
+| Park level amplifier phase margin, averaged switched capacitor | at least 60 | 70.292 | deg | ff_cold | 70.292 | 80.137 | met on the schematic |
+| VPARK within 1 % of its settled value after RST rises, REF running | at most 100 | 54.03 | ns | ss_hot | 24.68 | 54.03 | met on the schematic |
+| Worst VDS - VDSAT at park and lock: line and replica tails, replica pair, OTA pair, pump sink and source, cell pairs at their input crossing | at least 50 | -92.708 | mV | ss_cold | -92.708 | 23.222 | missed on the schematic |
+| Worst VDS - VDSAT at park and lock of the devices meant to be saturated: the headroom row less the replica pair | at least 50 | 67.715 | mV | ss_cold | 67.715 | 472.64 | met on the schematic |
+| Loop gain per cycle, lower of park and lock | at least 0.1 | 0.16753 |  | ss_hot | 0.16753 | 0.36495 | met on the schematic |
+| Loop gain per cycle, higher of park and lock | at most 0.5 | 0.40584 |  | ff_cold | 0.19429 | 0.40584 | met on the schematic |
+| Line delay in reference periods after a 3 ns reset pulse from lock | at least 0.95, at most 1.05 | 1.0064 |  | ss_hot | 0.99555 | 1.0064 | met on the schematic |
+| Locked 16-tap span of each mismatch sample | at least 3.96, at most 4.04 | 4.0701 | ns | tt sample 4 | 3.9646 | 4.0701 | missed on the schematic |
 
-At tt the whole TDC parks at 3.06 ns, locks 47.7 ns after reset release, and converts all eight
-intervals with a worst coding error of 0.54 LSB, at 3.76 mW. The 20 line_inl samples give INL of 0.18
-to 0.38 LSB and DNL of 0.09 to 0.23 LSB; their last tap step is 1.02 to 1.17 LSB and their spans 3.956
-to 4.079 ns. The drawn line (signoff/delay_line.toml) passes DRC, LVS and its tap wiring row, and its
-planted fault is caught, in the same CI run (SIGNOFF PASS).
+At tt the whole TDC parks at 3.09 ns, locks 31.7 ns after RST falls, and converts all eight intervals
+with a worst coding error of 0.54 LSB, at 3.42 mW. At ff_cold the line parked within 40 ns but RSTI was
+released only about 130 ns after RST fell, which gives that corner's lock time of 147.6 ns. The 20
+line_inl samples give INL of 0.14 to 0.45 LSB and DNL of 0.11 to 0.25 LSB, and spans of 3.965 to 4.070
+ns. The drawn line (signoff/delay_line.toml) passes DRC, LVS and its tap wiring row, and its planted
+fault is caught, in the same CI run (SIGNOFF PASS). The crossing corners are covered outside CI by
+"luatapline crossing runs".
 
 ## 3 Use
 
@@ -119,7 +119,7 @@ Two commands set up and run everything on a fresh machine with the tools listed 
 |---|---|
 | `make tdc` | installs the Python packages, builds the netlists and the logic image, runs the whole TDC at tt and prints its figures |
 | `make check` | the same set-up, the unit tests, then `signoff run` on every configuration in signoff/ (the whole IP, and the drawn line's DRC, LVS and extraction) and the open items in signoff/pending |
-| `make crossings` | each block's shortest bench at the crossing corners (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors), outside CI; prints the crossing table, whose figures doc/crossing_runs.md records |
+| `make crossings` | each block's shortest bench at the crossing corners (slow and cold at 1.98 V, fast and hot at 1.62 V, passives against transistors), outside CI; prints the crossing table, whose figures "luatapline crossing runs" records |
 | `make layout-png` | the picture of the drawn line in doc/plots |
 
 `.ci/run` installs the system packages and calls `make check`. Only a run whose last line is
@@ -153,29 +153,31 @@ The sources are arranged as follows.
 
 The minutes of each bench's runs in the same CI run, typed out by scripts/run_times.py from the times of
 each run's deck and logs. Each ngspice run holds one thread and eight ran at once, so these are wall
-minutes of loaded runs and overstate CPU time on an idle core. The whole run took 59 minutes against
-the 30 minutes that the plan allows, and the runs add up to about 425 minutes against its 200: this
-stands in signoff/pending. Benches that feed no row (line_sweep, charge_pump, sampler, event_buffer,
-diff2cmos, held_swing) are not run by the sign-off.
+minutes of loaded runs. The whole `.ci/run` took 36 minutes on 8 cores and 257 CPU-minutes (user time
+of the whole run), against the 30 minutes and 200 CPU-minutes that the plan allows, and the runs below
+add up to 252 minutes: this stands in signoff/pending. The four tdc runs are the longest path. Benches
+that feed no row (line_sweep, charge_pump, sampler, event_buffer, diff2cmos, held_swing) are not run by
+the sign-off. The choice of each bench's step and window is recorded in the notes on the time step of
+the line_inl and supply_step testbenches and on the run time of the bias start-up and project benches.
 
 | Bench | Runs | Minutes per run, mean | Longest run | Minutes in all |
 |---|---|---|---|---|
-| bias_loop | 4 | 1.4 | 1.8 (tt) | 5.7 |
-| bias_startup | 4 | 10.5 | 11.1 (ff_cold) | 41.9 |
+| bias_loop | 4 | 1.0 | 1.2 (ff_cold) | 4.0 |
+| bias_startup | 4 | 3.9 | 4.2 (tt) | 15.5 |
 | cp_buffer | 4 | 0.0 | 0.0 (ss_hot) | 0.1 |
-| headroom | 4 | 3.8 | 4.3 (ff_cold) | 15.2 |
-| input_buffer | 4 | 0.7 | 0.8 (ss_hot) | 2.7 |
-| jitter | 1 | 6.6 | 6.6 (ss_hot) | 6.6 |
-| line_inl | 20 | 4.8 | 5.2 (tt_sample_5) | 95.3 |
+| headroom | 4 | 3.1 | 3.4 (ff_cold) | 12.6 |
+| input_buffer | 4 | 0.2 | 0.2 (tt) | 0.6 |
+| jitter | 1 | 5.6 | 5.6 (ss_hot) | 5.6 |
+| line_inl | 20 | 1.6 | 1.9 (tt_sample_19) | 31.6 |
 | logic | 1 | 0.1 | 0.1 (tt) | 0.1 |
 | logic_cosim | 1 | 0.0 | 0.0 (tt) | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 (tt) | 0.0 |
-| loop_gain | 4 | 5.7 | 6.1 (ff_cold) | 22.7 |
-| park_loop | 4 | 2.2 | 2.2 (tt) | 8.6 |
-| pfd_release | 4 | 1.3 | 1.4 (ff_cold) | 5.2 |
-| power_up | 4 | 4.6 | 5.8 (ff_cold) | 18.2 |
-| rst_pulse | 4 | 7.5 | 8.6 (ff_cold) | 30.0 |
+| loop_gain | 4 | 5.0 | 5.5 (ff_cold) | 19.9 |
+| park_loop | 4 | 0.8 | 0.8 (ss_cold) | 3.3 |
+| pfd_release | 4 | 1.2 | 1.2 (ff_cold) | 4.6 |
+| power_up | 4 | 3.3 | 4.5 (ff_cold) | 13.4 |
+| rst_pulse | 4 | 5.8 | 6.5 (ff_cold) | 23.3 |
 | sampler_load | 4 | 0.0 | 0.0 (ff_cold) | 0.0 |
-| supply_step | 4 | 8.8 | 9.7 (ff_cold) | 35.2 |
-| tap_loading | 4 | 4.6 | 4.9 (ff_cold) | 18.4 |
-| tdc | 4 | 29.8 | 35.7 (ff_cold) | 119.4 |
+| supply_step | 4 | 5.5 | 6.6 (ff_cold) | 22.0 |
+| tap_loading | 4 | 0.9 | 1.0 (tt) | 3.8 |
+| tdc | 4 | 23.0 | 27.4 (ff_cold) | 92.1 |
