@@ -385,8 +385,9 @@ whole-IP run, worked them through by hand and reported the cases below.
        capacitance, and reopening could kick V_CTRL.
      - sense and alive keep their always-on pull-downs, so they sit at 0 V. The supply is cut when RST
        falls, at least 32 REF cycles before RSTI releases the park switch, so a kick meets VPARK's drive.
-       The V_CTRL copies are about 12 fF of gate.
-     - power_up at every corner; supply_step includes park_detect.
+       The V_CTRL copies are about 12 fF of gate. The switch's drop did matter: at 4 um it held sense
+       at its gate's threshold at ff_cold and PARKED chattered (note on PARKED chattering); it is now 32 um.
+     - power_up at every corner; supply_step includes park_detect; tdc's lock time at ff_cold.
    * - G6
      - moderate
      - The amplifier pair at twice the current needs more VSG, which costs its tail headroom; the

@@ -436,11 +436,11 @@ def park_detect():
     # VPARK and V_CTRL ride near VDD. VPARK carries about 50 mV of ripple
     # from C_SC, which would trip the comparator on its peaks without CSN.
     # Once parked and released the detector has nothing to judge until RST
-    # rises again, so MEN cuts its supply: about 120 uA, 0.2 mW of the
-    # locked power. sense then falls, seen falls, and the latch holds.
+    # rises again, so MEN cuts its supply, about 20 uA of the locked power.
+    # sense then falls, seen falls, and the latch holds.
     devices += nand2("GE", "rstb", "PARKED", "enb") + inverter("IE", "enb", "off")
-    devices += [pfet("MEN", "vsw", "off", "VDD", w=4, l=0.15, nf=2,
-                     note="supply switch, a few mV at 120 uA; both copies share it, so it adds no offset")]
+    devices += [pfet("MEN", "vsw", "off", "VDD", w=32, l=0.15, nf=8,
+                     note="supply switch, wide: at 4 um its drop held sense at the gate threshold at ff_cold and PARKED chattered")]
     devices += [pfet(f"MB{k}", "nb", "VPARK", "vsw", w=1, l=0.15, note="load copy at VPARK, unit finger")
                 for k in range(PARK_UNITS)]
     devices += [pfet(f"MA{k}", "sense", "VCTRL", "vsw", w=1, l=0.15, note="load copy at V_CTRL, three units more")

@@ -62,12 +62,12 @@ C {lab_pin.sym} 1680 100 0 0 {name=l_IEN_1680_100 lab=enb}
 C {lab_pin.sym} 1720 130 0 0 {name=l_IEN_1720_130 lab=VSS}
 C {lab_pin.sym} 1720 100 0 0 {name=l_IEN_1720_100 lab=VSS}
 T {minimum logic, p twice n for even edges} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MEN L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 100 0 0 {name=MEN L=0.15 W=32 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1920 70 0 0 {name=l_MEN_1920_70 lab=VDD}
 C {lab_pin.sym} 1880 100 0 0 {name=l_MEN_1880_100 lab=off}
 C {lab_pin.sym} 1920 130 0 0 {name=l_MEN_1920_130 lab=vsw}
 C {lab_pin.sym} 1920 100 0 0 {name=l_MEN_1920_100 lab=VDD}
-T {supply switch, a few mV at 120 uA; both copies share it, so it adds no offset} 1840 40 0 0 0.2 0.2 {}
+T {supply switch, wide: at 4 um its drop held sense at the gate threshold at ff_cold and PARKED chattered} 1840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=MB0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 70 0 0 {name=l_MB0_2120_70 lab=vsw}
 C {lab_pin.sym} 2080 100 0 0 {name=l_MB0_2080_100 lab=VPARK}
