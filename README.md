@@ -40,21 +40,21 @@ Every bench that includes the line simulates that extraction (capacitance only).
 ## 2 Results
 
 The table below is signoff's spec/table.md from the CI run of 2026-12-25 on a clean clone of commit
-994e25a (`.ci/run` with an empty HOME, 8 cores), which ended in SIGNOFF OPEN: every failing item stands
+1055c9d (`.ci/run` with an empty HOME, 8 cores), which ended in SIGNOFF OPEN: every failing item stands
 in signoff/pending. Worst is the worst corner's value, Where that corner, and Least and Greatest the
 range over the corners or the 20 mismatch samples. signoff prints "on the schematic" for every row,
 since every block but the line is a schematic. Every bench that includes the delay line simulates the
 drawn line's extraction (capacitance only): tdc, line_inl, supply_step, headroom, loop_gain, rst_pulse,
 power_up, bias_startup, bias_loop, input_buffer, tap_loading and the VBN part of jitter. The jitter
 bench's chain of single cells is a schematic with the drawn line's tap wiring added. The commits after
-994e25a change only documents and the reasons in the pending list. Nothing here is signed off.
+1055c9d change only documents and the reasons in the pending list. Nothing here is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lock time from reset release | at most 400 | 147.63 | ns | ff_cold | 31.656 | 147.63 | met on the schematic |
-| Locked line delay in reference periods | at least 0.95, at most 1.05 | 1.0064 |  | ss_hot | 0.99499 | 1.0064 | met on the schematic |
-| Locked 16-tap span | at least 3.96, at most 4.04 | 4.0258 | ns | ss_hot | 3.9799 | 4.0258 | met on the schematic |
-| Line delay parked by reset | at least 2, at most 4 | 3.3412 | ns | ff_cold | 2.9447 | 3.3412 | met on the schematic |
+| Lock time from reset release | at most 400 | 47.713 | ns | ss_hot | 19.627 | 47.713 | met on the schematic |
+| Locked line delay in reference periods | at least 0.95, at most 1.05 | 1.0064 |  | ss_hot | 0.99498 | 1.0064 | met on the schematic |
+| Locked 16-tap span | at least 3.96, at most 4.04 | 4.0257 | ns | ss_hot | 3.9799 | 4.0257 | met on the schematic |
+| Line delay parked by reset | at least 2, at most 4 | 3.3415 | ns | ff_cold | 2.9446 | 3.3415 | met on the schematic |
 | Worst coding error of eight intervals, 10 to 30 ns | at most 1.5 | 1 | LSB | ss_hot | 0.54002 | 1 | met on the schematic |
 | Intervals converted within 1.5 LSB, typical corner | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
 | Intervals converted within 1.5 LSB | at least 8 | 8 |  | tt | 8 | 8 | met on the schematic |
@@ -62,8 +62,8 @@ bench's chain of single cells is a schematic with the drawn line's tap wiring ad
 | Endpoint-fit tap INL, worst of 20 mismatch samples | at most 0.5 | 0.44626 | LSB | tt sample 3 | 0.13912 | 0.44626 | met on the schematic |
 | Endpoint-fit tap INL, stretch goal | at most 0.25 | 0.44626 | LSB | tt sample 3 | 0.13912 | 0.44626 | missed on the schematic (stretch) |
 | Tap DNL, worst of 20 mismatch samples | at most 0.35 | 0.24614 | LSB | tt sample 17 | 0.10992 | 0.24614 | met on the schematic |
-| Last-tap shift for a 50 mV supply step | at most 50 | 90.212 | ps | ss_cold | 89.285 | 90.212 | missed on the schematic |
-| Last-tap shift for a 50 mV supply step, stretch goal | at most 20 | 90.212 | ps | ss_cold | 89.285 | 90.212 | missed on the schematic (stretch) |
+| Last-tap shift for a 50 mV supply step | at most 50 | 90.284 | ps | ss_cold | 89.276 | 90.284 | missed on the schematic |
+| Last-tap shift for a 50 mV supply step, stretch goal | at most 20 | 90.284 | ps | ss_cold | 89.276 | 90.284 | missed on the schematic (stretch) |
 | Line jitter, noise estimate summed over 16 cells | at most 2.5 | 3.2371 | ps | ss_hot | 3.2371 | 3.2371 | missed on the schematic |
 | Replica bias loop phase margin | at least 60 | 69.962 | deg | ss_cold | 69.962 | 78.504 | met on the schematic |
 | Replica bias start-up after the supply ramp | at most 100 | 72.47 | ns | ss_hot | 43.13 | 72.47 | met on the schematic |
@@ -74,16 +74,16 @@ bench's chain of single cells is a schematic with the drawn line's tap wiring ad
 | Worst setup slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack, slow and fast, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing violations | at most 0 |  |  |  |  |  | not measured |
-| Tap-0 converter delay less tap-16 converter delay at the PFD inputs, locked | at least -5, at most 5 | 4.2064 | ps | tt | -0.08721 | 4.2064 | met on the schematic |
-| Counter lag less the latest CAPTURE delay, the counter selection window | at least 0, at most 1 | 0.86963 | ns | ss_cold | 0.54488 | 0.86963 | met on the schematic |
-| Counter lag less the earliest CAPTURE delay, the counter selection window | at least 0, at most 1 | 0.87032 | ns | ss_cold | 0.545 | 0.87032 | met on the schematic |
+| Tap-0 converter delay less tap-16 converter delay at the PFD inputs, locked | at least -5, at most 5 | 4.2061 | ps | tt | -0.080264 | 4.2061 | met on the schematic |
+| Counter lag less the latest CAPTURE delay, the counter selection window | at least 0, at most 1 | 0.86963 | ns | ss_cold | 0.54482 | 0.86963 | met on the schematic |
+| Counter lag less the earliest CAPTURE delay, the counter selection window | at least 0, at most 1 | 0.87032 | ns | ss_cold | 0.54493 | 0.87032 | met on the schematic |
 | Skew between REF buffer outputs, worst edge | at most 5 | 4.303 | ps | ff_cold | 0.865 | 4.303 | met on the schematic |
 | Releases, 5 FB leads of 0.4 to 2 ns by 7 phases, with a wrong, missing or skipped DN | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Least FB lead on REF that the start gate pairs right | at most 0.3 | 0.125 | ns | ss_hot | 0.1 | 0.125 | met on the schematic |
 | Shortest PFD reset pulse | at least 150 | 153.65 | ps | ff_cold | 153.65 | 294.21 | met on the schematic |
 | Longest PFD reset pulse | at most 300 | 295.07 | ps | ss_cold | 153.89 | 295.07 | met on the schematic |
-| Span at RSTI's release after power-up with a 20 ns RST, one period less the start gate's 0.3 ns | at most 3.7 | 3.539 | ns | ff_cold | 3.0184 | 3.539 | met on the schematic |
-| Line delay in reference periods 160 ns after that release | at least 0.95, at most 1.05 | 0.99057 |  | ff_cold | 0.99057 | 1.0061 | met on the schematic |
+| Span at RSTI's release after power-up with a 20 ns RST, one period less the start gate's 0.3 ns | at most 3.7 | 3.539 | ns | ff_cold | 3.0186 | 3.539 | met on the schematic |
+| Line delay in reference periods 160 ns after that release | at least 0.95, at most 1.05 | 0.99178 |  | ff_cold | 0.99178 | 1.0061 | met on the schematic |
 | Span move on the REF edge after a clocked START array | at most 5 | 2.61 | ps | ss_hot | 1.32 | 2.61 | met on the schematic |
 | Idle sampler input capacitance, stand-in against the sampler, worst level | at most 1 | 0.014394 | % | ss_hot | 0.011851 | 0.014394 | met on the schematic |
 | Outputs not cleared by reset, or a wrong conversion after it | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -104,8 +104,7 @@ bench's chain of single cells is a schematic with the drawn line's tap wiring ad
 | Locked 16-tap span of each mismatch sample | at least 3.96, at most 4.04 | 4.0701 | ns | tt sample 4 | 3.9646 | 4.0701 | missed on the schematic |
 
 At tt the whole TDC parks at 3.09 ns, locks 31.7 ns after RST falls, and converts all eight intervals
-with a worst coding error of 0.54 LSB, at 3.42 mW. At ff_cold the line parked within 40 ns but RSTI was
-released only about 130 ns after RST fell, which gives that corner's lock time of 147.6 ns. The 20
+with a worst coding error of 0.54 LSB, at 3.42 mW. The 20
 line_inl samples give INL of 0.14 to 0.45 LSB and DNL of 0.11 to 0.25 LSB, and spans of 3.965 to 4.070
 ns. The drawn line (signoff/delay_line.toml) passes DRC, LVS and its tap wiring row, and its planted
 fault is caught, in the same CI run (SIGNOFF PASS). The crossing corners are covered outside CI by
@@ -153,31 +152,31 @@ The sources are arranged as follows.
 
 The minutes of each bench's runs in the same CI run, typed out by scripts/run_times.py from the times of
 each run's deck and logs. Each ngspice run holds one thread and eight ran at once, so these are wall
-minutes of loaded runs. The whole `.ci/run` took 36 minutes on 8 cores and 257 CPU-minutes (user time
+minutes of loaded runs. The whole `.ci/run` took 37 minutes on 8 cores and 264 CPU-minutes (user time
 of the whole run), against the 30 minutes and 200 CPU-minutes that the plan allows, and the runs below
-add up to 252 minutes: this stands in signoff/pending. The four tdc runs are the longest path. Benches
+add up to 261 minutes: this stands in signoff/pending. The four tdc runs are the longest path. Benches
 that feed no row (line_sweep, charge_pump, sampler, event_buffer, diff2cmos, held_swing) are not run by
 the sign-off. The choice of each bench's step and window is recorded in the notes on the time step of
 the line_inl and supply_step testbenches and on the run time of the bias start-up and project benches.
 
 | Bench | Runs | Minutes per run, mean | Longest run | Minutes in all |
 |---|---|---|---|---|
-| bias_loop | 4 | 1.0 | 1.2 (ff_cold) | 4.0 |
-| bias_startup | 4 | 3.9 | 4.2 (tt) | 15.5 |
+| bias_loop | 4 | 0.8 | 1.0 (ff_cold) | 3.1 |
+| bias_startup | 4 | 3.5 | 3.9 (ff_cold) | 14.0 |
 | cp_buffer | 4 | 0.0 | 0.0 (ss_hot) | 0.1 |
-| headroom | 4 | 3.1 | 3.4 (ff_cold) | 12.6 |
-| input_buffer | 4 | 0.2 | 0.2 (tt) | 0.6 |
-| jitter | 1 | 5.6 | 5.6 (ss_hot) | 5.6 |
-| line_inl | 20 | 1.6 | 1.9 (tt_sample_19) | 31.6 |
+| headroom | 4 | 3.1 | 3.7 (ff_cold) | 12.4 |
+| input_buffer | 4 | 0.2 | 0.2 (ss_cold) | 0.6 |
+| jitter | 1 | 4.9 | 4.9 (ss_hot) | 4.9 |
+| line_inl | 20 | 2.0 | 2.5 (tt_sample_10) | 39.5 |
 | logic | 1 | 0.1 | 0.1 (tt) | 0.1 |
 | logic_cosim | 1 | 0.0 | 0.0 (tt) | 0.0 |
 | logic_reset | 1 | 0.0 | 0.0 (tt) | 0.0 |
-| loop_gain | 4 | 5.0 | 5.5 (ff_cold) | 19.9 |
-| park_loop | 4 | 0.8 | 0.8 (ss_cold) | 3.3 |
-| pfd_release | 4 | 1.2 | 1.2 (ff_cold) | 4.6 |
-| power_up | 4 | 3.3 | 4.5 (ff_cold) | 13.4 |
-| rst_pulse | 4 | 5.8 | 6.5 (ff_cold) | 23.3 |
+| loop_gain | 4 | 4.9 | 5.6 (ff_cold) | 19.7 |
+| park_loop | 4 | 0.8 | 0.9 (ss_hot) | 3.4 |
+| pfd_release | 4 | 1.4 | 1.4 (tt) | 5.5 |
+| power_up | 4 | 3.5 | 4.9 (ff_cold) | 14.2 |
+| rst_pulse | 4 | 5.7 | 6.4 (ff_cold) | 22.9 |
 | sampler_load | 4 | 0.0 | 0.0 (ff_cold) | 0.0 |
-| supply_step | 4 | 5.5 | 6.6 (ff_cold) | 22.0 |
-| tap_loading | 4 | 0.9 | 1.0 (tt) | 3.8 |
-| tdc | 4 | 23.0 | 27.4 (ff_cold) | 92.1 |
+| supply_step | 4 | 5.5 | 6.4 (ff_cold) | 21.9 |
+| tap_loading | 4 | 1.0 | 1.0 (tt) | 3.8 |
+| tdc | 4 | 23.7 | 28.2 (ff_cold) | 94.8 |
