@@ -101,12 +101,14 @@ def flop(name, d, clock, q, clear=None, clear_bar=None, preset=None, preset_bar=
 
     # Both latches are also forced directly, so a short self-timed clear (the PFD's
     # reset pulse) leaves them in the cleared state without racing their own loops.
-    if force and clear:
+    if not force:
+        return devices
+    if clear:
         devices += [
             nfet(f"{n}KM", f"{n}_m1", clear, "VSS", w=0.5, note="master to 0 while clear is high"),
             pfet(f"{n}KS", f"{n}_s1", clear_bar, "VDD", w=1.0, note="slave to 1 while clear is high"),
         ]
-    elif force:
+    else:
         devices += [
             pfet(f"{n}KM", f"{n}_m1", preset_bar, "VDD", w=1.0, note="master to 1 while preset is high"),
             nfet(f"{n}KS", f"{n}_s1", preset, "VSS", w=0.5, note="slave to 0 while preset is high"),
@@ -433,14 +435,14 @@ def park_detect():
     # V_CTRL is within about 30 mV of VPARK (8 to 46 mV over the corners at
     # each one's park level). Every node here reads "not parked" at 0 V,
     # since at power-up they start there and the copies stay off while
-    # VPARK and V_CTRL ride near VDD. VPARK carries about 50 mV of ripple
+    # VPARK and V_CTRL ride near VDD. VPARK carries 50 to 90 mV of ripple
     # from C_SC, which would trip the comparator on its peaks without CSN.
     # Once parked and released the detector has nothing to judge until RST
     # rises again, so MEN cuts its supply, about 20 uA of the locked power.
     # sense then falls, seen falls, and the latch holds.
     devices += nand2("GE", "rstb", "PARKED", "enb") + inverter("IE", "enb", "off")
     devices += [pfet("MEN", "vsw", "off", "VDD", w=32, l=0.15, nf=8,
-                     note="supply switch, wide: at 4 um its drop held sense at the gate threshold at ff_cold and PARKED chattered")]
+                     note="supply switch, under the 32 mV of a 16 um one at ff_cold; sense's high level falls with its drop toward the gate threshold")]
     devices += [pfet(f"MB{k}", "nb", "VPARK", "vsw", w=1, l=0.15, note="load copy at VPARK, unit finger")
                 for k in range(PARK_UNITS)]
     devices += [pfet(f"MA{k}", "sense", "VCTRL", "vsw", w=1, l=0.15, note="load copy at V_CTRL, three units more")

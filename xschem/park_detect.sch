@@ -67,7 +67,7 @@ C {lab_pin.sym} 1920 70 0 0 {name=l_MEN_1920_70 lab=VDD}
 C {lab_pin.sym} 1880 100 0 0 {name=l_MEN_1880_100 lab=off}
 C {lab_pin.sym} 1920 130 0 0 {name=l_MEN_1920_130 lab=vsw}
 C {lab_pin.sym} 1920 100 0 0 {name=l_MEN_1920_100 lab=VDD}
-T {supply switch, wide: at 4 um its drop held sense at the gate threshold at ff_cold and PARKED chattered} 1840 40 0 0 0.2 0.2 {}
+T {supply switch, under the 32 mV of a 16 um one at ff_cold; sense's high level falls with its drop toward the gate threshold} 1840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 100 0 0 {name=MB0 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 70 0 0 {name=l_MB0_2120_70 lab=vsw}
 C {lab_pin.sym} 2080 100 0 0 {name=l_MB0_2080_100 lab=VPARK}

@@ -104,11 +104,10 @@ bench's chain of single cells is a schematic with the drawn line's tap wiring ad
 | Locked 16-tap span of each mismatch sample | at least 3.96, at most 4.04 | 4.0701 | ns | tt sample 4 | 3.9646 | 4.0701 | missed on the schematic |
 
 At tt the whole TDC parks at 3.09 ns, locks 31.7 ns after RST falls, and converts all eight intervals
-with a worst coding error of 0.54 LSB, at 3.42 mW. The 20
-line_inl samples give INL of 0.14 to 0.45 LSB and DNL of 0.11 to 0.25 LSB, and spans of 3.965 to 4.070
-ns. The drawn line (signoff/delay_line.toml) passes DRC, LVS and its tap wiring row, and its planted
-fault is caught, in the same CI run (SIGNOFF PASS). The crossing corners are covered outside CI by
-"luatapline crossing runs".
+with a worst coding error of 0.54 LSB, at 3.42 mW. The 20 line_inl samples give INL of 0.14 to 0.45
+LSB, DNL of 0.11 to 0.25 LSB and spans of 3.965 to 4.070 ns. The drawn line (signoff/delay_line.toml)
+passes DRC, LVS and its tap wiring row, and its planted fault is caught, in the same CI run (SIGNOFF
+PASS). The crossing corners are covered outside CI by "luatapline crossing runs".
 
 ## 3 Use
 

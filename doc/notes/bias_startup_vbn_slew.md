@@ -76,5 +76,7 @@ draws only while RST is high. The same scratch deck gave VBN within 1 % 84 ns af
 ramp, against 114 ns, and VPARK moved by 0.3 mV. A `signoff sim` run of bias_startup at ss_hot
 (2026-12-25) then gave 73.9 ns after the 10 ns ramp and 0 ns after the 1 us ramp. The park_loop
 bench at all four corners (`signoff sim`, 2026-12-25) gave a phase margin of 70.3 to 80.1 degrees,
-against 73.9 to 82.0 before, and a park start of 24.6 to 54.0 ns. The README's CI run gives the
-figures of the final design.
+against 73.9 to 82.0 before, and a park start of 24.6 to 54.0 ns. The scratch deck ran without the
+sign-off's ngspice start-up file, so only its two runs compare with each other. The CI run of commit
+1055c9d, with the line held still in the bench, gave 72.5 ns at ss_hot and 43.1 to 72.5 ns over the
+four corners, which meets the row.

@@ -23,7 +23,9 @@ period in the first stage, and all the time in the done stage, whose input is ti
 flip-flops now go without the forcing devices, since their clear lasts many cycles (the PFD keeps
 them for its short reset pulse). The park detector's supply is cut once it has latched PARKED and RST is low. The same
 deck then gave 1904 uA: 16 uA in the stretcher and none in the detector, 3.43 mW in that deck
-against 3.84 mW before.
+against 3.84 mW before. Both runs are schematic runs without the sign-off's ngspice start-up file, so
+they compare with each other only. The replica amplifier then went to four cell currents (note on
+the supply step), and the CI run of commit 1055c9d gave 3.42 mW at tt from the tdc bench.
 
 | Block | Before (uA) | After (uA) |
 |---|---|---|

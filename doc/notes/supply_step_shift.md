@@ -78,13 +78,14 @@ At a supply step the error on VBN is the tails' coupled charge, and it lasts unt
 takes it out, so what it does to a REF edge falls with the loop's transconductance rather than with
 VBN's capacitance. The replica amplifier now runs at four cell currents instead of two, with its
 tail and mirror twice as wide. Scratch copies of the CI run's supply_step deck at tt (commit f414cfb's
-cells with only the amplifier changed, 2026-12-25) gave the following.
+cells with only the amplifier changed, 2026-12-25, with the sign-off's own ngspice start-up file, which
+reproduces the CI run's 128.8 ps) gave the following.
 
 | Amplifier | shift_ps | Tap 16 on the first three REF edges (ps) | bias_stability, worst |
 |---|---|---|---|
 | two cell currents, as in the CI run | 128.8 | -80, -129, -35 | 76 deg |
 | four, pair twice as wide | 72.3 | -72, -62, -4 | 59.0 deg at ss_cold |
-| four, pair as before | 84.0 | -76, -84, -7 | 70.0 deg at ss_cold |
+| four, pair as before | 89.9 | -76, -90, -12 | 70.0 deg at ss_cold |
 
 The wider pair loads the replica's output node and missed the bias_stability row (`signoff sim`
 bias_loop, 2026-12-25), so the pair stays as it was. With it the bias_loop bench gave 70.0 to 78.5
@@ -92,5 +93,5 @@ degrees and a bandwidth ratio of 5.28 (ss_hot) to 7.99 (`signoff sim`, four corn
 which meets the bias_bandwidth row. The amplifier adds about two cell currents, about 0.19 mW at
 tt, which the locked power now has room for (note on line power). The VBN noise in the replica
 loop's wider band rises (note on the jitter estimate, variant n2), so the vbn_jitter row loses.
-This is the third recorded change for this row. It stays unmet; the README's CI run gives its
-figures at every corner.
+This is the third recorded change for this row. The CI run of commit 1055c9d gave 89.3 to 90.3 ps
+over the four corners, and the row stays unmet.
