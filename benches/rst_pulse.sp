@@ -56,7 +56,7 @@ let estimate = 0
 let vset = 0
 let pulse_at = 40e-9
 let release = 0
-let t_stop = 400e-9
+let t_stop = 350e-9
 let edges = 0
 let k = 0
 let a = 0
@@ -88,10 +88,10 @@ alterparam vctrl_set = $&vset
 reset
 save v(xdut.tp0) v(xdut.tn0) v(xdut.tp4) v(xdut.tn4) v(xdut.tp8) v(xdut.tn8)
 save v(xdut.tp12) v(xdut.tn12) v(xdut.tp16) v(xdut.tn16) v(xdut.vctrl) v(rsti) v(vdd)
-* RSTI fell 167 to 187 ns after the pulse at tt and ss_hot and the line held
-* one period within 45 ns of that, which leaves about 30 locked edges for the
-* ten that the run needs.
-tran 20p 400n
+* RSTI fell 146 to 183 ns after the pulse and the line held one period by
+* 270 ns at every corner, which leaves about 20 locked edges for the ten that
+* the run needs.
+tran 20p $&t_stop
 let release = pulse_at + 3.1e-9
 let last_bad = release - 4e-9
 

@@ -4,10 +4,11 @@
 * ---------------------------------------------------------------------------
 * supply, reference and controls
 * ---------------------------------------------------------------------------
-* VDD steps up by 50 mV at step_at and back down 40 cycles later, each edge
-* 200 ps long.
+* VDD steps up by 50 mV at step_at and back down 20 cycles later, each edge
+* 200 ps long. Tap 16 settles within about 1 ps of its new delay 70 ns
+* after either step, and the run ends 80 ns after the second.
 .param step_at = 100n
-.param hold = 160n
+.param hold = 80n
 vdd     vdd 0 pwl(0 {vdd} {step_at} {vdd} {step_at+200e-12} {vdd+0.05}
 +                {step_at+hold} {vdd+0.05} {step_at+hold+200e-12} {vdd})
 vref    ref_src 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
@@ -110,7 +111,7 @@ reset
 echo "vctrl_start_v = $&start"
 
 save vdd ref_src xdut.tp0 xdut.tn0 xdut.tp16 xdut.tn16 xdut.vctrl xdut.vbn
-tran 20p 420n 0 20p
+tran 20p 260n 0 20p
 rusage time
 
 let ref = v(ref_src)

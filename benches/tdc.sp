@@ -7,10 +7,11 @@ vdd     vdd 0 {vdd}
 vref    ref_src 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)
 rref    ref_src ref 50
 
-* RST is held for 250 ns. The bench starts from the operating point, where
-* the bias may sit in its zero-current state; at ss_cold the line then starts
-* about 126 ns in, and the park level needs the rest of the reset to settle.
-vrst    rst_src 0 pwl(0 {vdd} 250n {vdd} 250.1n 0)
+* RST is held for 200 ns. The line runs within 7 ns of the operating point at
+* every corner, and RSTI can only fall 32 REF cycles after PARKED, which the
+* power_up bench places at 50 to 63 ns, so a shorter RST adds its shortfall to
+* the lock time.
+vrst    rst_src 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
 rrst    rst_src rst 50
 
 * ---------------------------------------------------------------------------
@@ -18,20 +19,20 @@ rrst    rst_src rst 50
 * ---------------------------------------------------------------------------
 * REF source edge n rises at edge(n). An event at edge(n) + lead reaches the
 * sampler clocks as tap 0 rises, so phase p after it lands in code p / 250 ps.
-* Interval k starts on edge 113 + 10 k; START and STOP stay high for 36 ns.
+* Interval k starts on edge 73 + 10 k; START and STOP stay high for 36 ns.
 .func edge(n) {1n + 4n*n}
 .param lead = 351p
 .param hold = 36n
 
 *        start edge       start phase       stop edge         stop phase    codes   T (ns)
-.param s1 = {edge(113) + lead +   20p}  p1 = {edge(115) + lead + 3980p}    $ 0 15   11.960
-.param s2 = {edge(123) + lead + 3980p}  p2 = {edge(127) + lead +   20p}    $ 15 0   12.040
-.param s3 = {edge(133) + lead + 2000p}  p3 = {edge(138) + lead + 2010p}    $ 8 8    20.010
-.param s4 = {edge(143) + lead +  625p}  p4 = {edge(146) + lead + 2625p}    $ 2 10   14.000
-.param s5 = {edge(153) + lead +  875p}  p5 = {edge(159) + lead + 2875p}    $ 3 11   26.000
-.param s6 = {edge(163) + lead + 3875p}  p6 = {edge(170) + lead + 1000p}    $ 15 4   25.125
-.param s7 = {edge(173) + lead + 1990p}  p7 = {edge(176) + lead + 3875p}    $ 7 15   13.885
-.param s8 = {edge(183) + lead +  100p}  p8 = {edge(189) + lead + 2600p}    $ 0 10   26.500
+.param s1 = {edge(73)  + lead +   20p}   p1 = {edge(75)  + lead + 3980p}    $ 0 15   11.960
+.param s2 = {edge(83)  + lead + 3980p}   p2 = {edge(87)  + lead +   20p}    $ 15 0   12.040
+.param s3 = {edge(93)  + lead + 2000p}   p3 = {edge(98)  + lead + 2010p}    $ 8 8    20.010
+.param s4 = {edge(103) + lead +  625p}   p4 = {edge(106) + lead + 2625p}    $ 2 10   14.000
+.param s5 = {edge(113) + lead +  875p}   p5 = {edge(119) + lead + 2875p}    $ 3 11   26.000
+.param s6 = {edge(123) + lead + 3875p}   p6 = {edge(130) + lead + 1000p}    $ 15 4   25.125
+.param s7 = {edge(133) + lead + 1990p}   p7 = {edge(136) + lead + 3875p}    $ 7 15   13.885
+.param s8 = {edge(143) + lead +  100p}   p8 = {edge(149) + lead + 2600p}    $ 0 10   26.500
 
 vstart  start_src 0 pwl(0 0
 + {s1} 0 {s1+100p} {vdd} {s1+hold} {vdd} {s1+hold+100p} 0
@@ -97,7 +98,7 @@ aout    [dvalid di11 di10 di9 di8 di7 di6 di5 di4 di3 di2 di1 di0]
 save vdd rst ref start stop i(vdd) valid i0 i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11
 + clk_ref xdut.fb_dummy xdut.clk_pfd xdut.fb_pfd xdut.tp0 xdut.tn0 xdut.tp16 xdut.tn16 xdut.vctrl
 + xdut.xstart.clk xdut.xstop.clk start_capture stop_capture
-tran 20p 780n
+tran 20p 620n
 
 let tap0  = v(xdut.tp0) - v(xdut.tn0)
 let tap16 = v(xdut.tp16) - v(xdut.tn16)

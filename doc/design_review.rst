@@ -236,7 +236,7 @@ this change unless the status names the README's results table.
    * - R12
      - serious
      - Line tails 43 to 61 mV into triode at the input crossing at ss_cold; the cells switch with a current the replica does not see.
-     - Tail 48 um (12 fingers) with the pair at 2 um; every VBN-gated device scaled with it; the row stack_headroom leaves out the replica's pair device, which copies a switched on device and is in triode by design (the headroom row keeps it and stays open).
+     - Tail 48 um (six 8 um fingers) with the pair at 2 um; every VBN-gated device scaled with it, on 8 um fingers; the row stack_headroom leaves out the replica's pair device, which copies a switched on device and is in triode by design (the headroom row keeps it and stays open).
      - ``headroom`` at park and lock, every corner; ``held_swing`` open-loop run before and after (notes on tail headroom and on replica supply rejection).
      - stack_headroom met in the CI run that the README names; the headroom row stays open for the replica pair. Held-swing shift -0.53 % at ss_cold against -3.38 % before (36 um tails).
    * - R13

@@ -217,7 +217,7 @@ def pfd():
 # ---------------------------------------------------------------------------
 def pump_bias():
     return [
-        nfet("MB", "pb", "VBN", "VSS", w=16, l=0.5, nf=4, note="a third of a cell tail, for beta of 0.18 to 0.4"),
+        nfet("MB", "pb", "VBN", "VSS", w=16, l=0.5, nf=2, note="a third of a cell tail, for beta of 0.18 to 0.4"),
         pfet("MPD", "pb", "pb", "VDD", w=16, l=0.5, nf=4, note="diode, one to one with MPS; wide so MB keeps its VDS at park, ss_cold"),
     ]
 
@@ -226,7 +226,7 @@ def dummy_buffer(inp, inn, out):
     # The tail has its own diode at half MPD's current density, and the pair is
     # short and wide, so both stay saturated with V_CTRL near 0.4 V at ss_cold.
     return [
-        nfet("MBT", "bd", "VBN", "VSS", w=16, l=0.5, nf=4, note="one pump current"),
+        nfet("MBT", "bd", "VBN", "VSS", w=16, l=0.5, nf=2, note="one pump current"),
         pfet("MTD", "bd", "bd", "VDD", w=32, l=0.5, nf=8, note="diode, half MAT, wide for a low VSDAT in MAT"),
         pfet("MAT", "bt", "bd", "VDD", w=64, l=0.5, nf=16, note="twice the pump current"),
         pfet("MAA", "ba", inp, "bt", b="bt", w=16, l=0.15, nf=4, note="pair in its own well, for headroom"),
@@ -250,7 +250,7 @@ def charge_pump():
     devices += pump_bias()
     devices += [
         pfet("MPS", "ps", "pb", "VDD", w=16, l=0.5, nf=4, note="UP source"),
-        nfet("MNS", "ns", "VBN", "VSS", w=16, l=0.5, nf=4, note="DN sink, equal to MB, sized with the tail for headroom at park"),
+        nfet("MNS", "ns", "VBN", "VSS", w=16, l=0.5, nf=2, note="DN sink, equal to MB, sized with the tail for headroom at park"),
         pfet("MUP", "VCTRL", "upib", "ps", w=4, nf=2, note="switch; at W=1 it held ps 0.9 V above V_CTRL and pushed MPS into triode at ss_cold"),
         pfet("MUX", "vdum", "upi", "ps", w=4, nf=2, note="matches MUP"),
         nfet("MDN", "VCTRL", "dni", "ns", w=2, note="switch, half MUP for equal on-resistance"),
@@ -305,7 +305,7 @@ def park_devices(gate="g", output="g", sense="y"):
         pfet("MLD2", "VPARK", "VPARK", "VDD", w=4, l=0.15, nf=2, note="load bias half"),
         pfet("MLD3", "VPARK", "VPARK", "VDD", w=4, l=0.15, nf=2, note="second copy, diode"),
         pfet("MLD4", "VPARK", "VPARK", "VDD", w=4, l=0.15, nf=2, note="second copy, bias half"),
-        nfet("M1", "VPARK", g, "VSS", w=96, l=0.5, nf=24, note="2 I_PARK, two cell tails, so g stays within the amplifier's swing at ss_cold"),
+        nfet("M1", "VPARK", g, "VSS", w=96, l=0.5, nf=12, note="2 I_PARK, two cell tails, so g stays within the amplifier's swing at ss_cold"),
         mim("CPK", "VPARK", "VDD", w=22, l=22, note="VPARK to VDD, as C_LOOP"),
     ]
 
@@ -334,7 +334,7 @@ def park_devices(gate="g", output="g", sense="y"):
     devices += passgate("TSY", "x", y, "tgn", "tgp", wn=16, wp=16,
                         why="moves C_SC's charge to y, settled in half a period at ss_cold")
     devices += [
-        nfet("M2", y, g, "VSS", w=48, l=0.5, nf=12, note="half of M1, a cell tail"),
+        nfet("M2", y, g, "VSS", w=48, l=0.5, nf=6, note="half of M1, a cell tail"),
         mim("CY", y, "VSS", w=20, l=20, note="smooths the switched charge on y"),
         mim("CC", y, g, w=20, l=20, note="Miller capacitor around M2"),
     ]

@@ -112,7 +112,7 @@ C {lab_pin.sym} 1280 420 0 0 {name=l_IDIN_1280_420 lab=dni}
 C {lab_pin.sym} 1320 450 0 0 {name=l_IDIN_1320_450 lab=VSS}
 C {lab_pin.sym} 1320 420 0 0 {name=l_IDIN_1320_420 lab=VSS}
 T {minimum logic, p twice n for even edges} 1240 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 420 0 0 {name=MB L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 420 0 0 {name=MB L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 390 0 0 {name=l_MB_1520_390 lab=pb}
 C {lab_pin.sym} 1480 420 0 0 {name=l_MB_1480_420 lab=VBN}
 C {lab_pin.sym} 1520 450 0 0 {name=l_MB_1520_450 lab=VSS}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 1880 420 0 0 {name=l_MPS_1880_420 lab=pb}
 C {lab_pin.sym} 1920 450 0 0 {name=l_MPS_1920_450 lab=ps}
 C {lab_pin.sym} 1920 420 0 0 {name=l_MPS_1920_420 lab=VDD}
 T {UP source} 1840 360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 420 0 0 {name=MNS L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 420 0 0 {name=MNS L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 390 0 0 {name=l_MNS_2120_390 lab=ns}
 C {lab_pin.sym} 2080 420 0 0 {name=l_MNS_2080_420 lab=VBN}
 C {lab_pin.sym} 2120 450 0 0 {name=l_MNS_2120_450 lab=VSS}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 880 740 0 0 {name=l_MDX_880_740 lab=dnib}
 C {lab_pin.sym} 920 770 0 0 {name=l_MDX_920_770 lab=ns}
 C {lab_pin.sym} 920 740 0 0 {name=l_MDX_920_740 lab=VSS}
 T {matches MDN} 840 680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 740 0 0 {name=MBT L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 740 0 0 {name=MBT L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1120 710 0 0 {name=l_MBT_1120_710 lab=bd}
 C {lab_pin.sym} 1080 740 0 0 {name=l_MBT_1080_740 lab=VBN}
 C {lab_pin.sym} 1120 770 0 0 {name=l_MBT_1120_770 lab=VSS}

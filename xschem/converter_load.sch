@@ -11,7 +11,7 @@ C {ipin.sym} 40 -450 0 0 {name=p2 lab=INN}
 C {ipin.sym} 40 -420 0 0 {name=p3 lab=VBN}
 C {iopin.sym} 40 -390 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 40 -360 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MT L=0.5 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MT L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {tail, a sixth of the cell tail: enough to invert the pair's channel, and it keeps power at tt under 3.7 mW} 140 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=VBN}

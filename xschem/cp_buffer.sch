@@ -12,7 +12,7 @@ C {opin.sym} 40 -240 0 0 {name=p3 lab=OUT}
 C {ipin.sym} 40 -210 0 0 {name=p4 lab=VBN}
 C {iopin.sym} 40 -180 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 40 -150 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MB L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MB L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 0 {name=l_MB_320_70 lab=pb}
 C {lab_pin.sym} 280 100 0 0 {name=l_MB_280_100 lab=VBN}
 C {lab_pin.sym} 320 130 0 0 {name=l_MB_320_130 lab=VSS}
@@ -24,7 +24,7 @@ C {lab_pin.sym} 480 100 0 0 {name=l_MPD_480_100 lab=pb}
 C {lab_pin.sym} 520 130 0 0 {name=l_MPD_520_130 lab=pb}
 C {lab_pin.sym} 520 100 0 0 {name=l_MPD_520_100 lab=VDD}
 T {diode, one to one with MPS; wide so MB keeps its VDS at park, ss_cold} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MBT L=0.5 W=16 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 100 0 0 {name=MBT L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 70 0 0 {name=l_MBT_720_70 lab=bd}
 C {lab_pin.sym} 680 100 0 0 {name=l_MBT_680_100 lab=VBN}
 C {lab_pin.sym} 720 130 0 0 {name=l_MBT_720_130 lab=VSS}

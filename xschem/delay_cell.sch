@@ -7,7 +7,7 @@ E {}
 T {delay_cell.sch  symmetric-load differential delay cell} 0 -420 0 0 0.4 0.4 {}
 T {loads: minimum L, whose low |VTP| (0.56 V tt, 0.82 V ss cold) keeps lock within 1.62 V} 0 -380 0 0 0.25 0.25 {}
 T {pair: minimum L for speed; W=2, since its gate is a quarter of each tap's load and sets the line's current and power} 0 -355 0 0 0.25 0.25 {}
-T {tail: L=0.5 for output resistance against supply steps; W=48 keeps it 50 mV out of triode at the input crossing, parked at ss_cold} 0 -330 0 0 0.25 0.25 {}
+T {tail: L=0.5 for output resistance against supply steps; W=48 keeps it 50 mV out of triode at the input crossing, parked at ss_cold; six 8 um fingers keep the drawn unit to 18 devices, which every bench with the extracted line simulates; every VBN-gated mirror uses 8 um fingers too, since the kit bins its models by finger width} 0 -330 0 0 0.25 0.25 {}
 C {ipin.sym} 40 -220 0 0 {name=p3 lab=INP}
 C {ipin.sym} 40 -190 0 0 {name=p4 lab=INN}
 C {opin.sym} 40 -160 0 0 {name=p5 lab=OUTP}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 720 -30 0 0 {name=l21 lab=OUTP}
 C {lab_pin.sym} 680 0 0 0 {name=l22 lab=INN}
 C {lab_pin.sym} 720 30 0 0 {name=l23 lab=TAIL}
 C {lab_pin.sym} 720 0 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MT L=0.5 W=48 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 500 150 0 0 {name=MT L=0.5 W=48 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 T {tail, mirrors the replica} 440 100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 520 120 0 0 {name=l25 lab=TAIL}
 C {lab_pin.sym} 480 150 0 0 {name=l26 lab=VBN}

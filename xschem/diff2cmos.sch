@@ -14,7 +14,7 @@ C {opin.sym} 40 -390 0 0 {name=p4 lab=OUTBUF}
 C {ipin.sym} 40 -360 0 0 {name=p5 lab=VBN}
 C {iopin.sym} 40 -330 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 40 -300 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MT L=0.5 W=48 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=MT L=0.5 W=48 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 T {tail equal to the cell tail} 140 -250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 -230 0 0 {name=l1 lab=TAIL}
 C {lab_pin.sym} 180 -200 0 0 {name=l2 lab=VBN}
@@ -49,7 +49,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 180 0 0 0 {name=l22 lab=FIRST}
 C {lab_pin.sym} 220 30 0 0 {name=l23 lab=SECOND}
 C {lab_pin.sym} 220 0 0 0 {name=l24 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNS L=0.5 W=48 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNS L=0.5 W=48 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 T {sink at the cell tail current} 340 -50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l25 lab=SECOND}
 C {lab_pin.sym} 380 0 0 0 {name=l26 lab=VBN}

@@ -52,7 +52,7 @@ C {lab_pin.sym} 1280 100 0 0 {name=l_MLD4_1280_100 lab=VPARK}
 C {lab_pin.sym} 1320 130 0 0 {name=l_MLD4_1320_130 lab=VPARK}
 C {lab_pin.sym} 1320 100 0 0 {name=l_MLD4_1320_100 lab=VDD}
 T {second copy, bias half} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M1 L=0.5 W=96 nf=24 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=M1 L=0.5 W=96 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 70 0 0 {name=l_M1_1520_70 lab=VPARK}
 C {lab_pin.sym} 1480 100 0 0 {name=l_M1_1480_100 lab=G}
 C {lab_pin.sym} 1520 130 0 0 {name=l_M1_1520_130 lab=VSS}
@@ -228,7 +228,7 @@ C {lab_pin.sym} 1280 1060 0 0 {name=l_TSYP_1280_1060 lab=tgp}
 C {lab_pin.sym} 1320 1090 0 0 {name=l_TSYP_1320_1090 lab=Y}
 C {lab_pin.sym} 1320 1060 0 0 {name=l_TSYP_1320_1060 lab=VDD}
 T {moves C_SC's charge to y, settled in half a period at ss_cold} 1240 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 1060 0 0 {name=M2 L=0.5 W=48 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1060 0 0 {name=M2 L=0.5 W=48 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 1030 0 0 {name=l_M2_1520_1030 lab=Y}
 C {lab_pin.sym} 1480 1060 0 0 {name=l_M2_1480_1060 lab=G}
 C {lab_pin.sym} 1520 1090 0 0 {name=l_M2_1520_1090 lab=VSS}

@@ -30,12 +30,12 @@ C {lab_pin.sym} 280 200 0 0 {name=l16 lab=VDD}
 C {lab_pin.sym} 320 230 0 0 {name=l17 lab=RTAIL}
 C {lab_pin.sym} 320 200 0 0 {name=l18 lab=VSS}
 T {pair device held on, equal to the cell} 240 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MRT L=0.5 W=48 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MRT L=0.5 W=48 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 370 0 0 {name=l19 lab=RTAIL}
 C {lab_pin.sym} 280 400 0 0 {name=l20 lab=VBNR}
 C {lab_pin.sym} 320 430 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 320 400 0 0 {name=l22 lab=VSS}
-T {tail equal to the cell tail} 240 340 0 0 0.2 0.2 {}
+T {tail equal to the cell tail, fingers too} 240 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MBD L=0.15 W=4 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 30 0 0 {name=l23 lab=VBP}
 C {lab_pin.sym} 680 0 0 0 {name=l24 lab=VBP}
@@ -54,12 +54,12 @@ C {lab_pin.sym} 780 200 0 0 {name=l32 lab=VDD}
 C {lab_pin.sym} 820 230 0 0 {name=l33 lab=BTAIL}
 C {lab_pin.sym} 820 200 0 0 {name=l34 lab=VSS}
 T {pair device held on} 740 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MBT L=0.5 W=48 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=MBT L=0.5 W=48 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=l35 lab=BTAIL}
 C {lab_pin.sym} 780 400 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 820 430 0 0 {name=l37 lab=VSS}
 C {lab_pin.sym} 820 400 0 0 {name=l38 lab=VSS}
-T {tail equal to the cell tail} 740 340 0 0 0.2 0.2 {}
+T {tail equal to the cell tail, fingers too} 740 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -100 0 0 {name=MAT L=0.5 W=128 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 -70 0 0 {name=l39 lab=ATAIL}
 C {lab_pin.sym} 1280 -100 0 0 {name=l40 lab=ABIAS}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 2380 100 0 0 {name=l_MSB_2380_100 lab=SKB}
 C {lab_pin.sym} 2420 70 0 0 {name=l_MSB_2420_70 lab=VDD}
 C {lab_pin.sym} 2420 100 0 0 {name=l_MSB_2420_100 lab=VDD}
 T {start-up: charges VBN while it is below the detector threshold, off at the operating point; W=8 brings VBN up within about 30 ns of the supply} 2340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MAN L=0.5 W=48 nf=12 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=MAN L=0.5 W=48 nf=6 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 0 {name=l_MAN_1020_330 lab=ABIAS}
 C {lab_pin.sym} 980 -300 0 0 {name=l_MAN_980_300 lab=VBN}
 C {lab_pin.sym} 1020 -270 0 0 {name=l_MAN_1020_270 lab=VSS}
