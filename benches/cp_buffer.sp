@@ -25,19 +25,19 @@ vinj   inj 0 dc 0 ac 1
 * dummy node's load: the pump's idle sources and their steering switches
 * ---------------------------------------------------------------------------
 * Idle, UP and DN both steer into the dummy node, so it carries the source
-* and the sink through MUX and MDX, as in the charge pump. Junction areas
-* follow the schematics' expressions.
-xmb    pb  vbn 0   0   sky130_fd_pr__nfet_01v8 L=0.5  W=2   nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
+* and the sink through MUX and MDX, sized as in the charge pump. Junction
+* areas follow the schematics' expressions.
+xmb    pb  vbn 0   0   sky130_fd_pr__nfet_01v8 L=0.5  W=16  nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 + pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-xmpd   pb  pb  vdd vdd sky130_fd_pr__pfet_01v8 L=0.5  W=4   nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
+xmpd   pb  pb  vdd vdd sky130_fd_pr__pfet_01v8 L=0.5  W=16  nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 + pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-xmps   ps  pb  vdd vdd sky130_fd_pr__pfet_01v8 L=0.5  W=4   nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
+xmps   ps  pb  vdd vdd sky130_fd_pr__pfet_01v8 L=0.5  W=16  nf=4 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 + pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-xmns   ns  vbn 0   0   sky130_fd_pr__nfet_01v8 L=0.5  W=2   nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
+xmns   ns  vbn 0   0   sky130_fd_pr__nfet_01v8 L=0.5  W=16  nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 + pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-xmux   out 0   ps  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1   nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
+xmux   out 0   ps  vdd sky130_fd_pr__pfet_01v8 L=0.15 W=4   nf=2 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 + pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
-xmdx   out vdd ns  0   sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
+xmdx   out vdd ns  0   sky130_fd_pr__nfet_01v8 L=0.15 W=2   nf=1 ad='int((nf+1)/2)*W/nf*0.29' as='int((nf+2)/2)*W/nf*0.29'
 + pd='2*int((nf+1)/2)*(W/nf+0.29)' ps='2*int((nf+2)/2)*(W/nf+0.29)'
 
 .control

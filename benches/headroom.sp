@@ -101,35 +101,36 @@ cpstr  stop_strobe   0 2f
 * probes of the drawn line's devices
 * ---------------------------------------------------------------------------
 * The extracted line is flat, one device a finger, so its devices are read
-* through copies: each probe is the schematic device, its terminals driven
-* from the line's own nodes by unity sources that draw nothing from them.
+* through copies: each probe is the schematic device at the cell's sizes, its
+* terminals driven from the line's own nodes by unity sources that draw
+* nothing from them.
 
 etail1  ptail1 0 xline.xcell1_tail 0 1
 eoutp1  poutp1 0 tp1 0 1
 eoutn1  poutn1 0 tn1 0 1
 einp1   pinp1  0 tp0 0 1
 einn1   pinn1  0 tn0 0 1
-xprobe_tail1 ptail1 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-xprobe_inp1  poutn1 pinp1 ptail1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-xprobe_inn1  poutp1 pinn1 ptail1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_tail1 ptail1 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inp1  poutn1 pinp1 ptail1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inn1  poutp1 pinn1 ptail1 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 
 etail8  ptail8 0 xline.xcell8_tail 0 1
 eoutp8  poutp8 0 tp8 0 1
 eoutn8  poutn8 0 tn8 0 1
 einp8   pinp8  0 tp7 0 1
 einn8   pinn8  0 tn7 0 1
-xprobe_tail8 ptail8 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-xprobe_inp8  poutn8 pinp8 ptail8 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-xprobe_inn8  poutp8 pinn8 ptail8 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_tail8 ptail8 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inp8  poutn8 pinp8 ptail8 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inn8  poutp8 pinn8 ptail8 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 
 etail16  ptail16 0 xline.xcell16_tail 0 1
 eoutp16  poutp16 0 tp16 0 1
 eoutn16  poutn16 0 tn16 0 1
 einp16   pinp16  0 tp15 0 1
 einn16   pinn16  0 tn15 0 1
-xprobe_tail16 ptail16 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=36 nf=12 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-xprobe_inp16  poutn16 pinp16 ptail16 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-xprobe_inn16  poutp16 pinn16 ptail16 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_tail16 ptail16 vbn 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=48 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inp16  poutn16 pinp16 ptail16 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
+xprobe_inn16  poutp16 pinn16 ptail16 0 sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 
 * KLU, as this deck runs no noise analysis
 .options klu

@@ -167,3 +167,54 @@ and its reset pulse rows sit within 5 ps of their limits, so its step stays.
 Runs: the figures here are from scratch decks made from the CI run's folders (commit f414cfb circuits)
 and from `signoff sim` runs of 2026-12-25 on the working tree after commit 6eb515c; each paragraph and
 table says which.
+
+## Tail fingers and the tdc, supply_step and rst_pulse windows
+
+The CI run of commit 78e9f77 took 36 minutes and 257 CPU-minutes, with the runs adding up to 245
+minutes, of which tdc took 82. Two kinds of change followed.
+
+The extracted line is simulated one finger a device, and its 504 devices were about half of every
+bench that holds the whole IP. The tails went from twelve 4 um fingers to six 8 um fingers, which brings
+the drawn unit from 24 to 18 devices (378 in the line) and its area from 3941 to 4602 um2. The kit bins
+its models by finger width, 4 um falling in the bin from 3 to 5 um and 8 um in the bin from 7 um, so the
+wider finger is a different device. With only the line and replica tails changed, the VBN-gated mirrors
+on 4 um fingers carried other currents from the same VBN: the supply_step shift at tt rose from 89.5 to
+95.1 ps and the tap-0 converter delay from 635 to 661 ps. Every VBN-gated mirror now uses 8 um fingers as
+well (replica amplifier bias, converter tails and sinks, converter copies, charge pump and cp_buffer
+mirrors, park_bias's cell-tail copies), which restores the ratios.
+
+The windows were cut where the figures had settled. tdc now holds RST for 200 ns instead of 250 ns and
+places its intervals from REF edge 73 instead of 113, so the run ends at 620 ns instead of 780 ns. The
+line runs within 7 ns of the start at every corner, and the lock came 20 to 48 ns after the release in
+the CI run. supply_step holds the raised supply for 20 cycles instead of 40 and ends at 260 ns instead
+of 420 ns. In the CI run tap 16 was within about 1 ps of its new delay 70 ns after either step at tt and
+ss_cold, and the worst shift is on the first two REF edges after a step. rst_pulse ends at 350 ns
+instead of 400 ns, with about 20 locked edges left after the slowest relock of the CI run (ss_hot).
+
+The figures at tt before and after are given below. The finger change is compared on the shortened
+benches, and each window change on the circuits with 8 um fingers, old deck against new.
+
+| Figure at tt | CI run, 4 um fingers | 8 um fingers, old deck | 8 um fingers, new deck |
+|---|---|---|---|
+| supply_step shift (ps) | 89.5 | 90.85 | 90.85 |
+| rst_pulse relock_periods | 1.00262 | 1.00212 | 1.00212 |
+| tdc span (ns) | 4.0066 | 4.0066 | 4.0059 |
+| tdc park (ns) | 3.086 | 3.061 | 3.061 |
+| tdc lock_ns | 31.66 | 31.66 | 29.66 |
+| tdc power (mW) | 3.421 | 3.404 | 3.405 |
+| tdc converter_match (ps) | 4.21 | 4.39 | 4.37 |
+| tdc coding error, worst (LSB) | 0.54 | 0.54 | 0.54 |
+| stack_headroom at ss_cold (mV), stale probes | 67.7 | | 68.2 |
+| stack_headroom at ss_cold (mV), probes at the cell's sizes | | | 65.2 |
+
+The new decks leave supply_step and rst_pulse unchanged to every printed digit, and every tdc event
+lands at the same phase after tap 0. The tdc lock time is measured from RST's fall, and RSTI now falls
+nearer to it. The headroom bench's probes had been left at a 36 um tail and a 4 um pair. They now take the cell's
+48 um tail and 2 um pair, which gives 65.2 mV at ss_cold against 68.2 mV with the old probes. The tdc run at tt took 13.3 minutes against 19.1 minutes for the old deck, both
+with six to eight other simulations on the machine.
+
+Runs: `signoff sim` of 2026-12-25 on commit 0754d67, at tt unless named. build/t6_short_tt (supply_step,
+only the line and replica tails at 8 um); in a second checkout of the same circuits, build/x6_ss_tt and
+build/x6_oldshort_tt (supply_step and rst_pulse, new and old decks) and build/x6_tdc_tt and
+build/x6_oldtdc_tt (tdc, new and old decks); build/t7_head_ssc and build/t8_head_ssc (headroom at
+ss_cold, old and mended probes); build/t7_rst_tt (rst_pulse).
