@@ -5,10 +5,14 @@
 * supply, reference and bias
 * ---------------------------------------------------------------------------
 * V_CTRL near each corner's lock point (0.96 V tt, 0.56 V ss_cold, 0.85 V
-* ss_hot, 1.08 V ff_cold), fitted on supply and temperature, and the replica
-* bias gives the tail gate.
+* ss_hot, 1.08 V ff_cold), fitted on supply, temperature and process, and
+* the replica bias gives the tail gate. The process index is +1 at ss and
+* -1 at ff. Its term is zero at those four corners, where the process moves
+* with the supply, and corrects the estimate only where the two part.
 vdd    vdd  0  {vdd}
+.param process_index = {sw_vth0_sky130_fd_pr__nfet_01v8/0.015}
 bctrl  vctrl 0 v = 0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
++ - 0.085*({process_index} + ({vdd}-1.8)/0.18)
 xbias  vctrl vbn vbn vbp vdd 0 replica_bias
 
 vrefp  refp_src 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)

@@ -43,3 +43,10 @@ unity-gain frequency, which at the observed scaling is five to six cell currents
 be weighed against the power row at tt. The bench holds every corner against beta 0.30, the highest of
 the sign-off corners. The loop_gain bench has not been run at the crossings, so the beta of ff_hot_low
 itself is not known.
+
+## With the process term in the lock estimate
+
+The crossing run of 2026-12-25 on commit 0754d67 with the lock estimate's process term (run folder
+build/crossings of that change, recorded in "luatapline crossing runs") took the lock point at the
+estimate, 7.6 mV below ff_hot_low's lock level, and gave a ratio of 4.52. The tails there moved to 8 um
+fingers in the same commit. The row is still missed at that corner.
