@@ -21,7 +21,7 @@ rrst    rst_src rst 50
 * sampler clocks as tap 0 rises, so phase p after it lands in code p / 250 ps.
 * Interval k starts on edge 73 + 10 k; START and STOP stay high for 36 ns.
 .func edge(n) {1n + 4n*n}
-.param lead = 351p
+.param lead = 307p
 .param hold = 36n
 
 *        start edge       start phase       stop edge         stop phase    codes   T (ns)

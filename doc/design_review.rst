@@ -278,8 +278,8 @@ this change unless the status names the README's results table.
    * - R19
      - moderate
      - Converter copies ran a 5 uA tail against the real converter's 55 uA.
-     - Copies have the converter's pair and a sixth of its tail current.
-     - ``line_inl`` prints step16_lsb.
+     - Copies have the converter's pair and a sixth of its tail current. A later measurement of the charge drawn over a tap edge found the converter at 3.7 to 5.0 fF against the copies' 1.7 to 1.8 fF, from the Miller charge of its mirror-loaded pair. The converter's pair now has diode loads and a mirrored second stage, and the copies carry diode loads of a sixth of its width over length, within 4 % of its input capacitance at every corner (note on the span offset over mismatch).
+     - ``line_inl`` prints step16_lsb; its worst INL fell from 0.446 to 0.214 LSB in the run of that note.
      - See the README's results table.
    * - R20, R36
      - serious
