@@ -95,3 +95,10 @@ tt, which the locked power now has room for (note on line power). The VBN noise 
 loop's wider band rises (note on the jitter estimate, variant n2), so the vbn_jitter row loses.
 This is the third recorded change for this row. The CI run of commit 1055c9d gave 89.3 to 90.3 ps
 over the four corners, and the row stays unmet.
+
+## After the finger and converter changes
+
+With every VBN-gated device on 8 um fingers and the tap converter's diode loads and mirrored second
+stage, the CI run of commit e4e1a33 gave 81.5 to 95.7 ps over the four corners, the worst at ff_cold
+(89.3 to 90.3 ps in the CI run of 1055c9d). The finger change alone moved tt from 89.5 to 90.85 ps in
+the note on bench run time. The row stays unmet.
