@@ -204,7 +204,7 @@ C {lab_pin.sym} 480 1060 0 0 {name=l_IP2NN_480_1060 lab=tgp}
 C {lab_pin.sym} 520 1090 0 0 {name=l_IP2NN_520_1090 lab=VSS}
 C {lab_pin.sym} 520 1060 0 0 {name=l_IP2NN_520_1060 lab=VSS}
 T {drives TSY's nfet, and back to GP1} 440 1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1060 0 0 {name=CSC model=cap_mim_m3_1 W=11.5 L=11.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1060 0 0 {name=CSC model=cap_mim_m3_1 W=12.0 L=12.0 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 1030 0 0 {name=l_CSC_700_1030 lab=x}
 C {lab_pin.sym} 700 1090 0 0 {name=l_CSC_700_1090 lab=VDD}
 T {C_SC, sets the park delay} 640 1000 0 0 0.2 0.2 {}
