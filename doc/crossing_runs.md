@@ -42,16 +42,15 @@ configuration includes the locked limits, so the specification's replica phase m
 
 ## 3 Results
 
-The figures below are from one run on 2026-12-25, 19:03 to 19:27 UTC, of the design at commit 0754d67
-with the process term added to the benches' lock estimate (48 runs, 48 CPU-minutes, run folder
-build/crossings):
+The figures below are from one run on 2026-12-25, 21:29 to 21:38 UTC, of commit e0d35db (48 runs,
+46 CPU-minutes, run folder build/crossings):
 
-    make crossings CROSSING_JOBS=2
+    make crossings CROSSING_JOBS=8
 
-This runs signoff sim on crossings/luatapline.toml with the twelve benches and the four corners, two
+This runs signoff sim on crossings/luatapline.toml with the twelve benches and the four corners, eight
 at a time. A result of "failed" means the run gave no value, which signoff prints as not measured and
 which counts here as a miss. Figures marked "no row" are printed by a bench that no row judges. Seven
-of these benches bias the line from the lock estimate, which now lands within 13 mV of the lock level
+of these benches bias the line from the lock estimate, which lands within 11 mV of the lock level
 (section 4). No run failed.
 
 ### 3.1 ss_cold_high
@@ -61,7 +60,7 @@ The results at ss, 1.98 V and -40 C with high passives are given below.
 | Bench | Figure | Limit | Value | Result |
 |---|---|---|---|---|
 | input_buffer | skew_ps | at most 5 ps | 3.426 | met |
-| diff2cmos | delay_ps | none | 531.8 | no row |
+| diff2cmos | delay_ps | none | 265.8 | no row |
 | sampler | resolved | none | 8 of 8 | no row |
 | event_buffer | resolved | none | 16 of 16 | no row |
 | pfd_release | wrong_pairings | at most 0 | 0 | met |
@@ -70,15 +69,15 @@ The results at ss, 1.98 V and -40 C with high passives are given below.
 | pfd_release | reset_pulse_max_ps | at most 300 ps | 198.9 | met |
 | charge_pump | mismatch_pct | none | 5.96 | no row |
 | park_loop | park_phase_margin_deg | at least 60 deg | 72.2 | met |
-| park_loop | park_start_ns | at most 100 ns | 30.2 | met |
-| cp_buffer | cp_buffer_phase_margin_deg | at least 60 deg | 90.7 | met |
-| bias_loop | phase_margin_deg, worst | at least 60 deg | 67.2 | met |
-| bias_loop | bandwidth_ratio | at least 5 | 10.33 | met |
-| held_swing | loaded_shift_ps | none | -13.95 | no row, span 3.569 ns |
-| headroom | headroom_mv | at least 50 mV | -72.6 | missed |
-| headroom | stack_headroom_mv | at least 50 mV | 361.6 | met |
-| power_up | span_release_ns | at most 3.7 ns | 3.241 | met |
-| power_up | lock_periods | 0.95 to 1.05 | 0.999 | met |
+| park_loop | park_start_ns | at most 100 ns | 29.8 | met |
+| cp_buffer | cp_buffer_phase_margin_deg | at least 60 deg | 91.6 | met |
+| bias_loop | phase_margin_deg, worst | at least 60 deg | 67.7 | met |
+| bias_loop | bandwidth_ratio | at least 5 | 10.42 | met |
+| held_swing | loaded_shift_ps | none | -13.68 | no row, span 3.661 ns |
+| headroom | headroom_mv | at least 50 mV | -72.1 | missed |
+| headroom | stack_headroom_mv | at least 50 mV | 343.6 | met |
+| power_up | span_release_ns | at most 3.7 ns | 3.198 | met |
+| power_up | lock_periods | 0.95 to 1.05 | 0.993 | met |
 
 ### 3.2 ff_hot_low
 
@@ -87,7 +86,7 @@ The results at ff, 1.62 V and 105 C with low passives are given below.
 | Bench | Figure | Limit | Value | Result |
 |---|---|---|---|---|
 | input_buffer | skew_ps | at most 5 ps | 4.172 | met |
-| diff2cmos | delay_ps | none | 663.9 | no row |
+| diff2cmos | delay_ps | none | 355.9 | no row |
 | sampler | resolved | none | 8 of 8 | no row |
 | event_buffer | resolved | none | 16 of 16 | no row |
 | pfd_release | wrong_pairings | at most 0 | 0 | met |
@@ -96,15 +95,15 @@ The results at ff, 1.62 V and 105 C with low passives are given below.
 | pfd_release | reset_pulse_max_ps | at most 300 ps | 215.2 | met |
 | charge_pump | mismatch_pct | none | 5.02 | no row |
 | park_loop | park_phase_margin_deg | at least 60 deg | 78.6 | met |
-| park_loop | park_start_ns | at most 100 ns | 46.8 | met |
-| cp_buffer | cp_buffer_phase_margin_deg | at least 60 deg | 97.6 | met |
-| bias_loop | phase_margin_deg, worst | at least 60 deg | 74.8 | met |
-| bias_loop | bandwidth_ratio | at least 5 | 4.52 | missed |
-| held_swing | loaded_shift_ps | none | -15.86 | no row, span 3.779 ns |
-| headroom | headroom_mv | at least 50 mV | 143.9 | met |
-| headroom | stack_headroom_mv | at least 50 mV | 424.5 | met |
-| power_up | span_release_ns | at most 3.7 ns | 3.464 | met |
-| power_up | lock_periods | 0.95 to 1.05 | 1.000 | met |
+| park_loop | park_start_ns | at most 100 ns | 45.4 | met |
+| cp_buffer | cp_buffer_phase_margin_deg | at least 60 deg | 98.7 | met |
+| bias_loop | phase_margin_deg, worst | at least 60 deg | 74.7 | met |
+| bias_loop | bandwidth_ratio | at least 5 | 4.60 | missed |
+| held_swing | loaded_shift_ps | none | -19.31 | no row, span 3.884 ns |
+| headroom | headroom_mv | at least 50 mV | 143.6 | met |
+| headroom | stack_headroom_mv | at least 50 mV | 417.0 | met |
+| power_up | span_release_ns | at most 3.7 ns | 3.377 | met |
+| power_up | lock_periods | 0.95 to 1.05 | 1.006 | met |
 
 ### 3.3 ss_passives_low
 
@@ -113,24 +112,24 @@ The results at ss, 1.80 V and 27 C with low passives are given below.
 | Bench | Figure | Limit | Value | Result |
 |---|---|---|---|---|
 | input_buffer | skew_ps | at most 5 ps | 0.534 | met |
-| diff2cmos | delay_ps | none | 646.4 | no row |
+| diff2cmos | delay_ps | none | 318.9 | no row |
 | sampler | resolved | none | 8 of 8 | no row |
 | event_buffer | resolved | none | 16 of 16 | no row |
 | pfd_release | wrong_pairings | at most 0 | 0 | met |
 | pfd_release | least_lead_ns | at most 0.3 ns | 0.1 | met |
 | pfd_release | reset_pulse_min_ps | at least 150 ps | 240.2 | met |
-| pfd_release | reset_pulse_max_ps | at most 300 ps | 241.0 | met |
-| charge_pump | mismatch_pct | none | 4.81 | no row |
+| pfd_release | reset_pulse_max_ps | at most 300 ps | 240.9 | met |
+| charge_pump | mismatch_pct | none | 4.80 | no row |
 | park_loop | park_phase_margin_deg | at least 60 deg | 75.0 | met |
-| park_loop | park_start_ns | at most 100 ns | 33.8 | met |
-| cp_buffer | cp_buffer_phase_margin_deg | at least 60 deg | 90.0 | met |
-| bias_loop | phase_margin_deg, worst | at least 60 deg | 68.5 | met |
-| bias_loop | bandwidth_ratio | at least 5 | 7.71 | met |
-| held_swing | loaded_shift_ps | none | -15.46 | no row, span 3.938 ns |
-| headroom | headroom_mv | at least 50 mV | -27.2 | missed |
-| headroom | stack_headroom_mv | at least 50 mV | 341.0 | met |
-| power_up | span_release_ns | at most 3.7 ns | 3.640 | met |
-| power_up | lock_periods | 0.95 to 1.05 | 1.004 | met |
+| park_loop | park_start_ns | at most 100 ns | 33.3 | met |
+| cp_buffer | cp_buffer_phase_margin_deg | at least 60 deg | 90.7 | met |
+| bias_loop | phase_margin_deg, worst | at least 60 deg | 68.9 | met |
+| bias_loop | bandwidth_ratio | at least 5 | 7.79 | met |
+| held_swing | loaded_shift_ps | none | -15.76 | no row, span 4.034 ns |
+| headroom | headroom_mv | at least 50 mV | -27.3 | missed |
+| headroom | stack_headroom_mv | at least 50 mV | 325.6 | met |
+| power_up | span_release_ns | at most 3.7 ns | 3.549 | met |
+| power_up | lock_periods | 0.95 to 1.05 | 1.007 | met |
 
 ### 3.4 ff_passives_high
 
@@ -139,7 +138,7 @@ The results at ff, 1.80 V and 27 C with high passives are given below.
 | Bench | Figure | Limit | Value | Result |
 |---|---|---|---|---|
 | input_buffer | skew_ps | at most 5 ps | 1.890 | met |
-| diff2cmos | delay_ps | none | 581.2 | no row |
+| diff2cmos | delay_ps | none | 321.9 | no row |
 | sampler | resolved | none | 8 of 8 | no row |
 | event_buffer | resolved | none | 16 of 16 | no row |
 | pfd_release | wrong_pairings | at most 0 | 0 | met |
@@ -148,15 +147,15 @@ The results at ff, 1.80 V and 27 C with high passives are given below.
 | pfd_release | reset_pulse_max_ps | at most 300 ps | 180.4 | met |
 | charge_pump | mismatch_pct | none | 6.26 | no row |
 | park_loop | park_phase_margin_deg | at least 60 deg | 77.3 | met |
-| park_loop | park_start_ns | at most 100 ns | 45.9 | met |
-| cp_buffer | cp_buffer_phase_margin_deg | at least 60 deg | 98.1 | met |
+| park_loop | park_start_ns | at most 100 ns | 44.6 | met |
+| cp_buffer | cp_buffer_phase_margin_deg | at least 60 deg | 99.0 | met |
 | bias_loop | phase_margin_deg, worst | at least 60 deg | 73.7 | met |
-| bias_loop | bandwidth_ratio | at least 5 | 5.86 | met |
-| held_swing | loaded_shift_ps | none | -17.79 | no row, span 3.980 ns |
-| headroom | headroom_mv | at least 50 mV | 43.8 | missed |
-| headroom | stack_headroom_mv | at least 50 mV | 437.7 | met |
-| power_up | span_release_ns | at most 3.7 ns | 2.897 | met |
-| power_up | lock_periods | 0.95 to 1.05 | 1.003 | met |
+| bias_loop | bandwidth_ratio | at least 5 | 5.93 | met |
+| held_swing | loaded_shift_ps | none | -17.82 | no row, span 4.074 ns |
+| headroom | headroom_mv | at least 50 mV | 41.9 | missed |
+| headroom | stack_headroom_mv | at least 50 mV | 421.9 | met |
+| power_up | span_release_ns | at most 3.7 ns | 2.837 | met |
+| power_up | lock_periods | 0.95 to 1.05 | 1.001 | met |
 
 ## 4 Lock estimate
 
@@ -168,10 +167,10 @@ with the lock level that the headroom bench's search found in this run.
 
 | Corner | Estimate (V) | Lock level (V) | Estimate less lock (mV) |
 |---|---|---|---|
-| ss_cold_high | 0.9124 | 0.9248 | -12.4 |
-| ff_hot_low | 1.0240 | 1.0316 | -7.6 |
-| ss_passives_low | 0.8722 | 0.8741 | -1.9 |
-| ff_passives_high | 1.0422 | 1.0428 | -0.6 |
+| ss_cold_high | 0.9124 | 0.9225 | -10.1 |
+| ff_hot_low | 1.0240 | 1.0275 | -3.5 |
+| ss_passives_low | 0.8722 | 0.8711 | +1.1 |
+| ff_passives_high | 1.0422 | 1.0400 | +2.2 |
 
 Without the process term the estimate missed the lock by -178 to +159 mV, and seven runs of the
 earlier crossing run (commit fdb56f2) failed. The note on the lock estimate at the crossing corners
@@ -182,16 +181,16 @@ process term.
 
 ### 5.1 Headroom
 
-The headroom row is missed at ss_cold_high (-72.6 mV), ss_passives_low (-27.2 mV) and ff_passives_high
-(43.8 mV). In each case the worst device is the replica's pair device, which copies a cell's fully
+The headroom row is missed at ss_cold_high (-72.1 mV), ss_passives_low (-27.3 mV) and ff_passives_high
+(41.9 mV). In each case the worst device is the replica's pair device, which copies a cell's fully
 switched on device and is in triode by design. The row already stands open in the pending list for
-that reason, and the stack_headroom row, which leaves that device out, is met at every crossing (341.0
-to 437.7 mV). No change is proposed.
+that reason, and the stack_headroom row, which leaves that device out, is met at every crossing (325.6
+to 421.9 mV). No change is proposed.
 
 ### 5.2 Replica loop bandwidth at ff_hot_low
 
-The bias_bandwidth row is missed at ff_hot_low, 4.52 against 5, with the lock point taken at the
-estimate, 7.6 mV below the lock level. There the line locks with the smallest swing (0.59 V) and so the
+The bias_bandwidth row is missed at ff_hot_low, 4.60 against 5, with the lock point taken at the
+estimate, 3.5 mV below the lock level. There the line locks with the smallest swing (0.59 V) and so the
 least tail current, and the replica amplifier's current follows it. The note on the replica loop
 bandwidth at ff_hot_low gives the figures and the amplifier currents that would meet the row, to be
 weighed against the power row.
@@ -199,14 +198,16 @@ weighed against the power row.
 ### 5.3 held_swing off lock
 
 held_swing holds V_CTRL at the estimate with no loop, and its span is steep in V_CTRL at the crossing
-corners, about 35 ps a millivolt at ss_cold_high by the headroom search. Its line spanned 3.569 ns at
-ss_cold_high and 3.779 ns at ff_hot_low, against 3.938 and 3.980 ns at the passives corners, so its
-loaded shifts at the first two corners are taken short of lock. No row judges them.
+corners, about 35 ps a millivolt at ss_cold_high by the headroom search. Its line spanned 3.661 ns at
+ss_cold_high and 3.884 ns at ff_hot_low, against 4.034 and 4.074 ns at the passives corners, so its
+loaded shifts are taken up to 0.34 ns off lock. No row judges them.
 
 ### 5.4 Nearest margins
 
-Two met rows come close to their limits. power_up_release_span is 3.640 ns against 3.7 ns at
-ss_passives_low, where the park is longest. ref_buffer_skew is 4.172 ps against 5 ps at ff_hot_low.
+Two met rows come close to their limits. power_up_release_span is 3.549 ns against 3.7 ns at
+ss_passives_low, where the park is longest. It was 3.753 ns there, a miss, in the crossing run of
+commit bb1e8cc, before C_SC grew from 11.5 to 12.0 um (note on the release span at ss_passives_low).
+ref_buffer_skew is 4.172 ps against 5 ps at ff_hot_low.
 
 ## 6 What was not run
 

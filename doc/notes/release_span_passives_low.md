@@ -24,4 +24,6 @@ capacitance, which gave the following (`signoff sim`, 2026-12-25, working tree a
 | loop_gain_min, loop_gain_max | ss_hot | 0.169, 0.188 | 0.164, 0.188 | build/t9_bs_ssh |
 
 The figures at 11.5 um are from the CI run of e4e1a33, except ss_passives_low, which is from the
-crossing run. The README's CI run gives the figures of every corner at 12.0 um.
+crossing run. The CI run of e0d35db then gave a release span of 2.93 to 3.41 ns and a tdc park of
+2.83 to 3.20 ns over the sign-off corners. The larger park current takes headroom from the parked tails at
+ss_cold, where stack_headroom fell from 63.1 to 52.8 mV, 2.8 mV above its 50 mV limit.
