@@ -105,10 +105,13 @@ lbreak vbn vbnr 1G
 cinj   vbnr inj 1
 vinj   inj 0 dc 0 ac 1
 
-.save v(vbn) v(vbnr) v(vpark)
+.save v(vbn) v(vbnr) v(vpark) v(lock_estimate)
 
 .csparam supply = {vdd}
-.csparam process_index = {sw_vth0_sky130_fd_pr__nfet_01v8/0.015}
+
+* lock estimate, on a node of its own
+.include $ROOT/benches/lock_estimate.spice
+bguess lock_estimate 0 v = vctrl_estimate({vdd}, temper)
 
 * KLU cuts the park run from about 330 s to 12 s at ss_hot, with the same
 * park level, and no noise analysis runs here
@@ -145,11 +148,8 @@ let dll_bandwidth = beta_greatest * 250e6 / (2 * pi)
 * with RST high. The lock level is the corner's estimate that the lock
 * searches of the other benches start from, within about 10 mV of the level
 * that the jitter bench's chain finds.
-* The process term is zero at the sign-off corners, where the process moves
-* with the supply, and corrects the estimate only where the two part.
-let vctrl_lock = 0.564 + 0.002*($temp + 40) + 1.44*(supply - 1.62)
-let vctrl_lock = vctrl_lock - 0.085*(process_index + (supply - 1.8)/0.18)
 tran 50p 140n
+let vctrl_lock = v(lock_estimate)[0]
 meas tran vctrl_park avg v(vpark) from=100n to=140n
 let park_swing = supply - vctrl_park
 let lock_swing = supply - vctrl_lock

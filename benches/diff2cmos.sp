@@ -10,9 +10,8 @@
 * -1 at ff. Its term is zero at those four corners, where the process moves
 * with the supply, and corrects the estimate only where the two part.
 vdd    vdd  0  {vdd}
-.param process_index = {sw_vth0_sky130_fd_pr__nfet_01v8/0.015}
-bctrl  vctrl 0 v = 0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
-+ - 0.085*({process_index} + ({vdd}-1.8)/0.18)
+.include $ROOT/benches/lock_estimate.spice
+bctrl  vctrl 0 v = vctrl_estimate({vdd}, temper)
 xbias  vctrl vbn vbn vbp vdd 0 replica_bias
 
 vrefp  refp_src 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)

@@ -8,12 +8,8 @@
 * is then the cells' own supply sensitivity, with the loop out of the way.
 .param step_at = 40n
 vdd    vdd 0 pwl(0 {vdd} {step_at} {vdd} {step_at+200p} {vdd+0.05})
-* The process index is +1 at ss and -1 at ff. Its term is zero at the
-* sign-off corners, where the process moves with the supply, and corrects
-* the estimate only where the two part.
-.param process_index = {sw_vth0_sky130_fd_pr__nfet_01v8/0.015}
-bctrl  vctrl 0 v = v(vdd) - ({vdd} - (0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
-+ - 0.085*({process_index} + ({vdd}-1.8)/0.18)))
+.include $ROOT/benches/lock_estimate.spice
+bctrl  vctrl 0 v = v(vdd) - {vdd} + vctrl_estimate({vdd}, temper)
 xbias  vctrl vbn vbn vbp vdd 0 replica_bias
 
 vref   ref_src 0 pulse(0 {vdd} 1n 100p 100p 1.9n 4n)

@@ -5,12 +5,8 @@
 * supply, and V_CTRL at the corner's lock estimate for the line's bias
 vdd   vdd  0  {vdd}
 emid  mid  0  vdd 0 0.5
-* The process index is +1 at ss and -1 at ff. Its term is zero at the
-* sign-off corners, where the process moves with the supply, and corrects
-* the estimate only where the two part.
-.param process_index = {sw_vth0_sky130_fd_pr__nfet_01v8/0.015}
-bctrl vctrl 0 v = 0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
-+ - 0.085*({process_index} + ({vdd}-1.8)/0.18)
+.include $ROOT/benches/lock_estimate.spice
+bctrl vctrl 0 v = vctrl_estimate({vdd}, temper)
 xbias vctrl vbn vbn vbp vdd 0 replica_bias
 
 * REF through 50 ohm, 100 ps edges

@@ -35,12 +35,8 @@ rpref  pref_src pref 50
 xpfd   pref pfb pfd_rst up dn vdd 0 pfd
 
 * lock estimate, on a node of its own
-* The process index is +1 at ss and -1 at ff. Its term is zero at the
-* sign-off corners, where the process moves with the supply, and corrects
-* the estimate only where the two part.
-.param process_index = {sw_vth0_sky130_fd_pr__nfet_01v8/0.015}
-bguess lock_estimate 0 v = 0.564 + 0.002*(temper+40) + 1.44*(v(vdd)-1.62)
-+ - 0.085*({process_index} + (v(vdd)-1.8)/0.18)
+.include $ROOT/benches/lock_estimate.spice
+bguess lock_estimate 0 v = vctrl_estimate(v(vdd), temper)
 
 * ---------------------------------------------------------------------------
 * park level, pump, loop capacitor and bias

@@ -24,12 +24,8 @@ vin    in 0 dc {other}
 xidle  ip in vdd 0 sampler_input
 
 * lock level of V_CTRL, the low end of the swing
-* The process index is +1 at ss and -1 at ff. Its term is zero at the
-* sign-off corners, where the process moves with the supply, and corrects
-* the estimate only where the two part.
-.param process_index = {sw_vth0_sky130_fd_pr__nfet_01v8/0.015}
-bguess lock_estimate 0 v = 0.564 + 0.002*(temper+40) + 1.44*({vdd}-1.62)
-+ - 0.085*({process_index} + ({vdd}-1.8)/0.18)
+.include $ROOT/benches/lock_estimate.spice
+bguess lock_estimate 0 v = vctrl_estimate({vdd}, temper)
 
 .control
 * search state, made before the first analysis so that it outlasts it

@@ -89,8 +89,11 @@ cpw15 pw15 0 2f
 * and then rings for about 100 ns. From 6 to 14 mV short, FB edge k pairs with
 * REF edge k+1 and the span settles within 1 ps in about 55 ns.
 .param vctrl_start = 0.9
-.csparam supply = {vdd}
-.csparam process_index = {sw_vth0_sky130_fd_pr__nfet_01v8/0.015}
+
+* lock estimate, on a node of its own
+.include $ROOT/benches/lock_estimate.spice
+bguess lock_estimate 0 v = vctrl_estimate({vdd}, temper)
+
 .csparam step_time = {step_at}
 .ic v(xdut.vctrl)={vctrl_start}
 .ic v(rsti)=0 v(xdut.xstretch.rq)=0 v(xdut.xstretch.h1)=0 v(xdut.xstretch.hold)=0
@@ -106,10 +109,8 @@ cpw15 pw15 0 2f
 * and 1 ps steps, though tap 16 itself moves by 1.6 ps. At 30 ps the shift
 * moves by 2.6 ps.
 .control
-* The process term is zero at the sign-off corners, where the process moves
-* with the supply, and corrects the estimate only where the two part.
-let start = 0.564 + 0.002*($temp + 40) + 1.44*(supply - 1.62)
-let start = start - 0.085*(process_index + (supply - 1.8)/0.18) - 0.010
+op
+let start = v(lock_estimate) - 0.010
 alterparam vctrl_start = $&start
 reset
 echo "vctrl_start_v = $&start"

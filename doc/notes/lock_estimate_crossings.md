@@ -88,9 +88,9 @@ there and no sign-off bench is biased differently. At the crossing corners the s
 ss_cold_high, -2 at ff_hot_low, +1 at ss_passives_low and -1 at ff_passives_high, and the term takes
 back the process share of the supply slope.
 
-The decks with a B-source read P as a parameter in braces. bias_loop and supply_step compute the
-estimate inside .control, which cannot read a parameter, so they take P through .csparam as they
-already take the supply.
+The estimate is defined once, as the function vctrl_estimate in benches/lock_estimate.spice, which
+every one of the thirteen decks includes and evaluates in a B-source. bias_loop and supply_step,
+which need the value inside .control, read that source's node.
 
 A scratch deck that held the estimate lines of all thirteen decks with the kit's parameter files
 printed the former estimate at tt, ss_hot, ss_cold and ff_cold (0.9572, 0.8540, 0.5640 and 1.0824 V),
