@@ -192,7 +192,8 @@ covers it.
        keeps about 280 ps at each end of that window.
      - ``logic`` bench sweep; ``tdc`` prints ``lag_minus_capture_ns`` with project row
        ``capture_window`` at every corner.
-     - Met: lag minus CAPTURE delay 0.40 to 0.58 ns over the corners; logic bench sweep 0 failures. The routed-netlist sweep waits for the flow.
+     - Met without the counters' clock-to-output and clock tree, which take the slow corners past
+       1.0 ns. The routed-netlist sweep waits for the flow.
    * - S2
      - A 3 ns RST pulse while locked lets the park switch pull V_CTRL toward a park level that has not
        settled; the line then slows past one period and the PFD pairs with the wrong edge.
@@ -438,3 +439,5 @@ ss_passives_low, where seven runs gave no value; at each corner's own lock level
 and the replica loop's bandwidth ratio was 4.18 at ff_hot_low (note on the lock estimate at the
 crossings, note on the replica bandwidth at ff_hot_low). Both stand in the pending list.
 
+6.6 Release span at low supply and cold. At ss, 1.62 V, -40 C with low passives the span at RSTI's
+release is past 3.7 ns, and with mismatch the PFD pairs wrongly once before locking to one period.

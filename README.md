@@ -32,6 +32,9 @@ cycles, and releases it on REF.
                           CLK_REF, CAPTURE, STROBE ────────────────┘
 ```
 
+START and STOP are taken on their rising edges and held high as in the benches, for 7 ns or more. A
+pulse of a few hundred picoseconds can fail to give a STROBE at ss_hot, and that event is then lost.
+
 The delay line is drawn (layout/delay_line.tcl) as a row of 21 equal units: an end dummy, the s2d cell,
 the conditioning cell, cells 1 to 16, the load cell and an end dummy. Every tap leaves on an equal route
 to the top edge, and the extracted line carries 6.1 fF of wiring on each TAPP and 6.8 fF on each TAPN.
@@ -103,11 +106,16 @@ e0d35db change only documents and the reasons in the pending list. Nothing here 
 | Line delay in reference periods after a 3 ns reset pulse from lock | at least 0.95, at most 1.05 | 1.0066 |  | ss_hot | 0.99565 | 1.0066 | met on the schematic |
 | Locked 16-tap span of each mismatch sample | at least 3.96, at most 4.04 | 4.0506 | ns | tt sample 4 | 3.9696 | 4.0506 | missed on the schematic |
 
-At tt the whole TDC parks at 2.95 ns, locks 33.6 ns after RST falls, and converts all eight intervals
-with a worst coding error of 0.54 LSB, at 3.45 mW. The 20 line_inl samples give INL of 0.07 to 0.23
-LSB, DNL of 0.05 to 0.15 LSB and spans of 3.970 to 4.051 ns. The drawn line (signoff/delay_line.toml)
-passes DRC, LVS and its tap wiring row, and its planted fault is caught, in the same CI run (SIGNOFF
-PASS). The crossing corners are covered outside CI by "luatapline crossing runs".
+The capture_window rows time the lag from tap 0 to CLK_REF only. The counters' clock-to-output and
+clock tree, which the rule's window includes, wait for the flow (pending, logic_review).
+
+At tt, with RST held for 200 ns, the whole TDC parks at 2.95 ns, locks 33.6 ns after RST falls, and
+converts all eight intervals with a worst coding error of 0.54 LSB, at 3.45 mW. RSTI falls only after
+park_detect has latched and 32 more REF cycles have passed, so a shorter RST adds its shortfall to the
+lock time. The 20 line_inl samples give INL of 0.07 to 0.23 LSB, DNL of 0.05 to 0.15 LSB and spans
+of 3.970 to 4.051 ns. The drawn line (signoff/delay_line.toml) passes DRC, LVS and its tap wiring row,
+and its planted fault is caught, in the same CI run (SIGNOFF PASS). The crossing corners are covered
+outside CI by "luatapline crossing runs".
 
 ## 3 Use
 

@@ -205,7 +205,10 @@ loaded shifts are taken up to 0.34 ns off lock. No row judges them.
 ### 5.4 Nearest margins
 
 Two met rows come close to their limits. power_up_release_span is 3.549 ns against 3.7 ns at
-ss_passives_low, where the park is longest. It was 3.753 ns there, a miss, in the crossing run of
+ss_passives_low, the longest park of these runs. The park is longer at ss, 1.62 V, -40 C with low
+passives, which these runs do not cover; there the span at release is past 3.7 ns, and with mismatch
+the PFD pairs wrongly once after release before the line locks to one period (pending,
+crossing_release_span). It was 3.753 ns at ss_passives_low, a miss, in the crossing run of
 commit bb1e8cc, before C_SC grew from 11.5 to 12.0 um (note on the release span at ss_passives_low).
 ref_buffer_skew is 4.172 ps against 5 ps at ff_hot_low.
 

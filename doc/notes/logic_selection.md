@@ -16,7 +16,7 @@ The falling-edge count lags by one for codes 0 to 5 because the last falling edg
 
 ## 2 Verification
 
-The logic bench sweeps each event over 4 ns in 10 ps steps at lags of -150, 0, 500, 1000 and 1150 ps and at duties of 45 and 55 %, so the two ends of the window are checked with 150 ps to spare. Run with `+margin`, the same bench sweeps the lag from -600 to 1600 ps in 40 ps steps and gave no failure from -280 to 1480 ps at 45 % duty and from -480 to 1280 ps at 55 %. The rule therefore holds from -280 to 1280 ps, about 280 ps beyond each end of the assumed window.
+The logic bench sweeps each event over 4 ns in 10 ps steps at lags of -150, 0, 500, 1000 and 1150 ps and at duties of 45 and 55 %, so the two ends of the window are checked with 150 ps to spare. Run with `+margin`, the same bench sweeps the lag from -600 to 1600 ps in 40 ps steps and gave no failure from -280 to 1480 ps at 45 % duty and from -480 to 1280 ps at 55 %. On this bench's clock, whose duty is REF's, the rule therefore holds from -280 to 1280 ps. The line's CLK_REF is high for longer than REF, which takes most of that margin at the upper end at ss_cold with REF at 55 % duty.
 
 ## 3 Other windows
 

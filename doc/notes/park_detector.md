@@ -59,5 +59,5 @@ below (schematic, 2026-12-25).
 | ff_cold | 72.7 | 205.5 | 3.365 | 0.9947 | build/run_startup_pu5_ff_cold |
 
 The release now comes 205 to 254 ns after power-up instead of about 140 ns. The span at release is
-held to 3.7 ns, one period less the 0.3 ns that the start gate needs. The ff_cold span of 3.365 ns
-is the park level itself, close to 3.4 ns.
+held to 3.7 ns at the sign-off corners, one period less the 0.3 ns that the start gate needs. The
+ff_cold span of 3.365 ns is the park level itself, close to 3.4 ns.
