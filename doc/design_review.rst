@@ -438,6 +438,3 @@ fitted on supply and temperature at the sign-off corners, up to 180 mV off at ss
 ss_passives_low, where seven runs gave no value; at each corner's own lock level every block worked,
 and the replica loop's bandwidth ratio was 4.18 at ff_hot_low (note on the lock estimate at the
 crossings, note on the replica bandwidth at ff_hot_low). Both stand in the pending list.
-
-6.6 Release span at low supply and cold. At ss, 1.62 V, -40 C with low passives the span at RSTI's
-release is past 3.7 ns, and with mismatch the PFD pairs wrongly once before locking to one period.
