@@ -160,9 +160,9 @@ The sources are arranged as follows.
 The minutes of each bench's runs in the same CI run, typed out by scripts/run_times.py from the times of
 each run's deck and logs. Each ngspice run holds one thread and eight ran at once, so these are wall
 minutes of loaded runs. The whole `.ci/run` took 23.6 minutes on 8 cores and 166 CPU-minutes (user time
-of the whole run), within the 30 minutes and 200 CPU-minutes that the plan allows, and the runs below
-add up to 164 minutes. The four tdc runs are the longest path. Benches
-that feed no row (line_sweep, charge_pump, sampler, event_buffer, diff2cmos, held_swing) are not run by
+of the whole run), within 30 minutes but past the 150 CPU-minutes that the recorded run may take
+(pending, ci_time), and the runs below add up to 164 minutes. The four tdc runs are the longest path.
+Benches that feed no row (line_sweep, charge_pump, sampler, event_buffer, diff2cmos, held_swing) are not run by
 the sign-off. The choice of each bench's step and window is recorded in the notes on the time step of
 the line_inl and supply_step testbenches and on the run time of the bias start-up and project benches.
 The drawn unit's tail has six 8 um fingers, which keeps the extracted line at 378 devices.
